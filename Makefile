@@ -1,0 +1,55 @@
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+UV_VERSION := 0.13.15
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := INV_X1 TAP
+
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+# each step leaves its wall time in build/times for doc/ci_budget.rst
+timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
+	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
+	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
+
+.PHONY: all test unit views update-views mu ring-slice signoff pending clean
+
+all: signoff
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)
+	$(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt
+	touch $@
+
+unit: $(VENV)/ready
+	$(call timed,unit,$(PY) -m pytest -q)
+
+views: $(VENV)/ready
+	$(call timed,views,$(PY) -m hitox.build --out build $(CELLS))
+
+mu: $(VENV)/ready
+	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
+
+update-views: views mu
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/*.lef lef/
+	cp build/verilog/hitox33.v verilog/
+	cp build/mu/mu.toml tech/mu.toml
+
+ring-slice: $(VENV)/ready
+	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
+	$(call timed,ring_slice,$(PY) -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir build/drc/ring_slice --parts $(JOBS))
+
+signoff: views mu
+	$(call timed,signoff,signoff run signoff/hitox33.toml)
+
+pending:
+	@echo "signoff/pending, every item not met yet:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test: unit ring-slice signoff pending
+
+clean:
+	rm -rf build

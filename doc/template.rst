@@ -1,0 +1,72 @@
+Cell frame
+==========
+
+Every hitox33 cell is drawn on one frame, whose numbers live in tech/template.toml. The generators, the site LEF and the budget test read that file and nothing else. The frame is sized for the hardest cell, AOI221_HARD_X1, whose guard rings need the most room, because the NWell and pSD edges must be the same in every cell so that cells abut. Rule names are those of the SG13G2 Layout Rules (sections 5.1, 5.5, 5.7, 5.8, 5.10, 5.14 and 5.16) as the kit's DRC deck names them.
+
+Frame
+-----
+
+All values are in um.
+
+============================  ===========================================  ================================================
+Item                          Value                                        Reason
+============================  ===========================================  ================================================
+Site                          hitox33_site, 0.48 by 7.56, CLASS CORE       two of the kit's 3.78 um rows
+Rails                         Metal1, 0.44 wide, VSS at y = 0 and 7.56,    one 3.3 V domain on the rail pattern of a pair
+                              VDD at 3.78                                  of kit rows
+NWell band                    y = 2.10 to 5.46 (3.78 ± 1.68), full width   see the guard-ring budget below
+pSD                           the NWell band; a TAP cuts it 0.03 round     P+ Activ of a neighbour 0.155 from the side
+                              its ntap (pSD.d1)                            needs pSD.c
+ThickGateOx                   the cell grown by 0.43 on every side         TGO.a, TGO.e: abutted cells merge
+n zone                        channels from y = 0.58 to 1.48 (0.90)        pSD.j1 from a TAP's ptap pSD at 0.18, NW.d1
+p zone                        P+ Activ from y = 2.72 to 4.84 (2.12)        NW.c1
+Upper zone                    above y = 4.84                               gate contacts and input pins
+Tracks                        Metal1 horizontal, pitch 0.42 from y = 0;    the kit's technology LEF
+                              Metal2 vertical, pitch 0.48 from x = 0.24
+Gate length                   0.45 nMOS, 0.40 pMOS                         Gat.a3, Gat.a4
+Device width                  0.30 to 10 a device or finger                range of the sg13_hv models
+Unit width                    u = 0.30 nMOS, mu·u pMOS                     least legal width
+============================  ===========================================  ================================================
+
+In plain cells a pull-up finger starts at the bottom of the p zone. Its drain contacts sit at the bottom of the finger, where their Metal1 stays 0.18 (M1.b) below the VDD rail, and its source reaches the rail directly or by a short strap. Gate poly runs straight from the n strip through the p strip into the upper zone, where it is contacted 0.14 (Cnt.e) above the highest P+ Activ and pinned.
+
+Budget
+------
+
+tests/test_template.py checks three inequalities for every planned cell (INV_X1, AOI221_X1, AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1 and BUF_X2) at the mu of tech/mu.toml, and that every device and finger lies between 0.30 and 10 um. The planned devices come from hitox.plan, which sizes each device as kn·u or mu·kp·u and folds it into as many fingers as its zone needs. The NAND variant's first stage matches AOI221_X1's pin gate area and its later stages share the effort of a four-inverter load equally. These sizes are first estimates that the NAND variant's own step replaces.
+
+============================  ===================  ==============================================
+Inequality                    Zone                 Limit at the committed frame
+============================  ===================  ==============================================
+plain n zone holds 2u         0.90                 holds up to 3u unfolded
+plain p zone holds 3·mu·u     2.12                 two fingers of 1.5·mu·u fit up to mu = 4.71
+in two fingers
+guarded n zone holds one      0.31                 half_height 1.69 or less
+0.30 finger
+guarded p zone holds one      0.95                 drain-contact clearance needs half_height 1.66
+0.30 finger, its drain                             or more
+contacts clear of the rail
+============================  ===================  ==============================================
+
+The guarded zones are built up as follows. A horizontal ptap ring segment costs 0.15 of Activ, 0.03 of pSD (pSD.c1), 0.40 of space to the NFET gate (pSD.j1) and 0.62 to the NWell (NW.f1). The nMOS gate contact sits between the channel and that segment, 0.14 from each (Cnt.e), so the channel must end 0.44 below the segment. On the other side, the ptap under the shared VSS rail is the ring's lower segment, and every cell already keeps its gates 0.40 clear of it. An ntap segment costs 0.62 to the NWell edge (NW.e1), 0.15 of Activ and a 0.03 cut of pSD (pSD.d1). P+ Activ then starts 0.18 further in (pSD.c), so the lowest drain contact spans y = 3.15 to 3.31 and its Metal1, with its 0.05 end cap (M1.c1), ends at 3.36, which is 0.20 below the VDD rail. The pMOS gate contact sits below the channel, 0.14 from the ring and from the channel, and the drain diffusion that reaches below the channel stands 0.07 from the poly (Gat.d). The two limits meet at a half height between 1.66 and 1.69, and 1.68 was taken.
+
+The first plan had a half height of 1.55. Its n zone held a guarded finger, but the lowest drain contact inside the n+ ring left 0.07 of Metal1 space below the VDD rail, and a Metal1-only cell has no other way out. The budget test holds that frame as a failing case, and the sign-off fault first_plan_well plants it in a copy of the project and checks that the test catches it.
+
+Guarded slice
+-------------
+
+A slice with one guarded nMOS finger (0.30/0.45) and one guarded pMOS finger (0.78/0.40), drawn as planned for AOI221_HARD_X1, is generated by tech/ring_slice.py and run through the kit's KLayout DRC deck (run_drc.py, all tables but density, extra rules included) by ``make ring-slice``, which ``make test`` runs in CI. The slice has the p+ ring with the VSS rail's ptap as its lower side, the n+ ring with contacts on its vertical sides and the pSD cut, the drain contact below the VDD rail, both gate contacts between channel and ring, and gates and drains joined in Metal1.
+
+Two points of the plan did not survive the slice. A pSD strip outside the n+ ring along a 0.15 um segment stands 0.21 from the pSD inside the ring, less than pSD.b (0.31), so pSD outside the ring is drawn only at the cell's sides. The pSD over a 0.15 um ptap segment is 0.21 wide, less than pSD.a (0.31), so it is widened away from the nMOS, towards the NWell, where nothing limits it.
+
+=================================================================  =========================================
+Run                                                                Result
+=================================================================  =========================================
+``python -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir        862 rules, 0 violations
+build/drc/ring_slice --parts 2`` on the committed frame
+the same on the slice drawn at half_height 1.55                    M1.b (drain Metal1 0.07 from the VDD
+(``python tech/ring_slice.py build/gds/RING_SLICE_155.gds          rail) and pSD.i1 (the 0.78 finger
+T.toml`` with T a copy of the template at 1.55)                    does not fit the ring)
+=================================================================  =========================================
+
+hitox.kitdrc fails unless the deck's report exists, holds a result for each rule that the frame depends on (Cnt.e, Gat.a3, Gat.a4, LU.a, LU.b, M1.b, NW.c1, NW.d1, NW.e1, NW.f1, pSD.a, pSD.b, pSD.c, pSD.d1, pSD.i1, pSD.j1 and TGO.a) and lists no violation.

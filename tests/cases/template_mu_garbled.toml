@@ -1,0 +1,1 @@
+mu = "two point six

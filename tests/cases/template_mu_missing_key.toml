@@ -1,0 +1,1 @@
+mu_vm = 2.6

@@ -1,0 +1,1 @@
+mu = -2.6

@@ -1,0 +1,157 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hitox import plan, template
+from hitox.template import TEMPLATE, Frame, FrameError, budget_faults
+
+CASES = Path(__file__).parent / "cases"
+
+
+def frame_with(mu=None, **changes):
+    """The committed frame with some values replaced, as section.key = value."""
+    data = tomllib.loads(TEMPLATE.read_text())
+    for key, value in changes.items():
+        section, name = key.split("__")
+        data[section][name] = value
+    measured = template.load().mu
+    return Frame(data, measured if mu is None else mu)
+
+
+def faults_for(frame, names=None):
+    cells = plan.planned_cells(frame)
+    if names:
+        cells = [cell for cell in cells if cell.name in names]
+    return budget_faults(frame, cells)
+
+
+def test_every_planned_cell_fits_at_the_measured_mu():
+    frame = template.load()
+    names = [cell.name for cell in plan.planned_cells(frame)]
+    assert names == ["INV_X1", "AOI221_X1", "AOI221_SPLIT_X1", "AOI221_NAND_X1", "AOI221_HARD_X1", "BUF_X2"]
+    assert faults_for(frame) == []
+
+
+def test_frame_edges():
+    frame = template.load()
+    assert (frame.nwell_span.low, frame.nwell_span.high) == (2.1, 5.46)
+    assert frame.n_gates.size == pytest.approx(0.90)
+    assert frame.p_activ.size == pytest.approx(2.12)
+    assert frame.ring_n_gates.size == pytest.approx(0.31)
+    assert frame.ring_p_gates.size == pytest.approx(0.95)
+
+
+# plain zones
+def test_plain_n_zone_holds_two_units_unfolded():
+    frame = template.load()
+    assert frame.n_gates.size >= 2 * frame.unit
+
+
+def test_plain_p_zone_limit_on_mu():
+    # AOI221_X1 folds 3 mu u into two fingers; the zone of 2.12 um allows mu up to 4.711
+    assert faults_for(frame_with(mu=4.71), ["AOI221_X1"]) == []
+    faults = faults_for(frame_with(mu=4.72), ["AOI221_X1"])
+    assert faults and all("plain p zone" in fault for fault in faults)
+
+
+# guard rings of AOI221_HARD_X1
+def test_ring_drain_contact_clears_the_vdd_rail_just_above_limit():
+    assert faults_for(frame_with(nwell__half_height=1.66), ["AOI221_HARD_X1"]) == []
+
+
+def test_ring_drain_contact_touches_the_vdd_rail_just_below_limit():
+    faults = faults_for(frame_with(nwell__half_height=1.65), ["AOI221_HARD_X1"])
+    assert any("below the VDD rail" in fault for fault in faults)
+
+
+def test_first_plan_frame_cannot_contact_pull_up_drains():
+    faults = faults_for(frame_with(nwell__half_height=1.55), ["AOI221_HARD_X1"])
+    assert any("below the VDD rail" in fault for fault in faults)
+
+
+def test_ring_n_zone_holds_one_unit_just_below_limit():
+    assert faults_for(frame_with(nwell__half_height=1.69), ["AOI221_HARD_X1"]) == []
+
+
+def test_ring_n_zone_too_small_just_above_limit():
+    # the zone of 0.29 um folds each pull-down into fingers below the device range
+    faults = faults_for(frame_with(nwell__half_height=1.70), ["AOI221_HARD_X1"])
+    assert faults and all(" MN" in fault and "outside 0.3" in fault for fault in faults)
+
+
+def test_first_plan_well_leaves_no_ringed_nmos():
+    faults = faults_for(frame_with(nwell__half_height=2.05), ["AOI221_HARD_X1"])
+    assert any("ringed n zone" in fault for fault in faults)
+
+
+# device range
+def planned(width, kind="n"):
+    cell = plan.PlannedCell("PROBE")
+    cell.add("M", kind, width)
+    return cell
+
+
+@pytest.mark.parametrize("width", [0.30, 10.0])
+def test_device_range_edges_pass(width):
+    faults = budget_faults(template.load(), [planned(width, "p")])
+    assert not any("outside" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("width", [0.29, 0.295, 10.01])
+def test_finger_outside_device_range_fails(width):
+    faults = budget_faults(template.load(), [planned(width)])
+    assert any("outside 0.3 to 10.0 um" in fault for fault in faults)
+
+
+def test_split_e_pull_down_halves_stay_in_range():
+    frame = template.load()
+    split = next(cell for cell in plan.planned_cells(frame) if cell.name == "AOI221_SPLIT_X1")
+    halves = [finger.width for finger in split.fingers if finger.device in ("MNE1", "MNE2")]
+    assert halves == [0.30, 0.30]
+
+
+# planned sizes
+def test_nand_first_stage_matches_single_stage_gate_area():
+    frame = template.load()
+    stages = plan.nand_stages(frame)
+    length_n, length_p, mu = frame.devices["length_n"], frame.devices["length_p"], frame.mu
+    single = 2 * length_n + 3 * mu * length_p
+    nand = stages["nand2"] * (2 * length_n + mu * length_p)
+    assert nand == pytest.approx(single, rel=0.05)
+
+
+def test_nand_stage_efforts_are_equal():
+    frame = template.load()
+    stages = plan.nand_stages(frame)
+    mu, length_n, length_p = frame.mu, frame.devices["length_n"], frame.devices["length_p"]
+    unit = length_n + mu * length_p
+    load = 4 * unit
+    inverter_in = stages["inverter"] * unit
+    nand3_in = stages["nand3"] * (3 * length_n + mu * length_p)
+    effort_inverter = load / inverter_in
+    effort_nand3 = (3 + mu) / (1 + mu) * inverter_in / nand3_in
+    assert effort_inverter == pytest.approx(stages["stage_effort"])
+    assert effort_nand3 == pytest.approx(stages["stage_effort"])
+
+
+# bad input
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(FrameError):
+        template.load(tmp_path / "absent.toml")
+
+
+def test_garbled_template_fails():
+    with pytest.raises(FrameError):
+        template.load(CASES / "template_garbled.toml")
+
+
+def test_template_without_rules_fails():
+    with pytest.raises(FrameError):
+        template.load(CASES / "template_no_rules.toml")
+
+
+@pytest.mark.parametrize("name", ["template_mu_absent.toml", "template_mu_garbled.toml", "template_mu_negative.toml", "template_mu_missing_key.toml"])
+def test_bad_mu_file_fails(name):
+    with pytest.raises(FrameError):
+        template.load(mu_path=CASES / name)

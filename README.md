@@ -1,0 +1,44 @@
+# hitox33
+
+hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos. It exists to compare four ways of building AOI221 (Y = !(A·B + C·D + E)) for the slow-control logic of a detector front end, where upset tolerance matters more than speed. Every cell is generated from Python sources on one cell frame (tech/template.toml) and judged by the sign-off command.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| INV_X1 | Y = !A | drawn, CDL, LEF, Verilog |
+| TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Verilog |
+
+The other cells of the plan (the four AOI221 variants, BUF_X2, TIEL, TIEH, FILL1, FILL4) and every view that is not built yet are listed in signoff/pending.
+
+## Use
+
+Two commands do all set-up on a fresh machine and build from source.
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu and runs `signoff run signoff/hitox33.toml` |
+| `make test` | runs the unit tests and then everything CI runs: views, the guarded-ring slice through the kit's DRC deck, sign-off, and prints signoff/pending |
+
+After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones. Sign-off's rebuilt check fails while they differ.
+
+## Tools
+
+The project needs these tools on the PATH: ngspice 45, KLayout 0.30, Magic, Netgen, GNU Make and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk), and the kit's DRC script runs under $PYTHON_EXE, a Python with the klayout module.
+
+Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the pinned packages of requirements.txt come from PyPI. Layouts are drawn with gdsfactory 9.51 on a layer map read from the kit's own layer properties file (sg13g2.lyp). ihp-gdsfactory 2.0.1 is not used, because importing it loads its circuit models and their simulation packages, which took 23 s for each process here, while the project needs only the layer numbers.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one recipe for each cell: pins, function, devices and layout |
+| hitox | the generators, views, template and benches |
+| tech | the cell frame (template.toml), the measured mu (mu.toml) and the guarded-ring slice |
+| cdl, lef, verilog | committed views, each written by `python -m hitox.build` |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| benches | sign-off decks |
+| doc | reference manual |
+| tests | unit tests, own cases in tests/cases, files from elsewhere in tests/fixtures |
+
+DEVELOPERS.md holds the rules that the project's own checks and tests follow.
