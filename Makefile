@@ -18,10 +18,10 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 all: signoff
 
 $(VENV)/ready: requirements.txt
-	$(PYTHON312) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)
-	$(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt
-	touch $@
+	$(call timed,environment,$(PYTHON312) -m venv $(VENV) \
+	  && $(VENV)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION) \
+	  && $(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt \
+	  && touch $@)
 
 unit: $(VENV)/ready
 	$(call timed,unit,$(PY) -m pytest -q)

@@ -40,7 +40,7 @@ def draw(frame):
     contact_y = snap(frame.p_activ.high + rule("cnt_e") + rule("cnt_a") / 2)
     gate_column(cell, x, n_strip, p_strip, contact_y)
     pad = rule("cnt_a") / 2 + rule("m1_c1")
-    cell.pin("A", Box(x - 0.13, contact_y - pad, x + 0.13, contact_y + 0.49))
+    cell.pin("A", Box(x - 0.13, contact_y - pad - 0.04, x + 0.13, contact_y + 0.55))
 
     # supplies
     diffusion_contacts(cell, left, n_strip.y0, n_strip.y1, reach=frame.rail_span(0).high)

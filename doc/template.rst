@@ -70,3 +70,8 @@ T.toml`` with T a copy of the template at 1.55)                    does not fit 
 =================================================================  =========================================
 
 hitox.kitdrc fails unless the deck's report exists, holds a result for each rule that the frame depends on (Cnt.e, Gat.a3, Gat.a4, LU.a, LU.b, M1.b, NW.c1, NW.d1, NW.e1, NW.f1, pSD.a, pSD.b, pSD.c, pSD.d1, pSD.i1, pSD.j1 and TGO.a) and lists no violation.
+
+Pins
+----
+
+Pins are drawn on Metal1 over the track grid. Every signal pin must hold at least one crossing of a Metal1 track and a Metal2 track at which a Via1 (0.19 um, V1.a) fits with 0.01 um of Metal1 round it (V1.c) and 0.05 um on two opposite sides (V1.c1). hitox.access finds these crossings, and tests/test_access.py requires one for every signal pin of the committed LEF.

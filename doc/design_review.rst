@@ -1,0 +1,69 @@
+Design review
+=============
+
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - gmin and abstol of 1e-18 in the [spice] section reach every sign-off simulation, so transients abort with 'Timestep too small' and most leakage vectors fall back to a transient operating point far too high.
+     - high
+     - signoff/hitox33.toml has no [spice] section. Leakage is taken from DC operating points at default tolerances.
+     - Not built yet. The test that runs one arc under the configuration's exact [spice] section and the DC leakage test at default and tight abstol come with the characteriser (pending rows plan:review:spice_section_arc and plan:review:leakage_abstol).
+   * - 2
+     - An aborted transient leaves one time point at 3.3 V, which reads as 'no upset', so the critical-charge bisection climbs to the top of its range.
+     - high
+     - A run counts only with exit status 0, no error or 'Timestep too small' in its log and its last time point at the stop time. hitox.spice enforces this for every ngspice run of the project.
+     - tests/test_spice.py (an aborted transient, a short last time point, a non-zero exit and a failed measurement each raise). The critical-charge bench and its own aborted-run test are not built yet (plan:review:aborted_qcrit).
+   * - 3
+     - With the NWell band at 3.78 ± 2.05 um no legal nMOS fits inside the guard rings of AOI221_HARD_X1, and straight poly from n to p crosses the ring segments.
+     - high
+     - Frame sized from the hardest cell, with separate poly bars inside each ring joined in Metal1. The band is now 3.78 ± 1.68 um (row R2.1).
+     - tests/test_template.py (test_first_plan_well_leaves_no_ringed_nmos and the ring budget cases) and ``make ring-slice``, whose slice with one guarded finger of each kind has no violation in the kit's deck.
+   * - 4
+     - Halving E for AOI221_SPLIT_X1 gives nMOS halves below the 0.30 um model range, where ngspice gives no warning.
+     - medium
+     - Every device and finger is 0.30 to 10 um. The pull-down halves of E are 0.30 um each.
+     - tests/test_template.py (0.29, 0.295 and 10.01 um fail, 0.30 and 10.0 um pass, and the planned E halves are 0.30 um). The E pin's capacitance rise is reported with AOI221_SPLIT_X1.
+   * - 5
+     - In the free mode AOI221 has no break with E in the middle of the pull-up chain, so AOI221_X1 would lose its break and the split would be credited with the move's gain.
+     - medium
+     - The ordering mode is an explicit input of every recipe.
+     - Not built yet. Comes with the ordering tool (plan:tool:ordering, plan:review:one_break).
+   * - 6
+     - The equal-delay pMOS width depends on the input edge, and the first frame had 0.01 um of margin in the p zone.
+     - medium
+     - mu is measured in a chain of five inverters, each loaded by four copies. The measured mu is 3.422 at tt (doc/mu.rst), above the 2.6 that the plan expected, and the frame holds the folded pull-up up to mu = 4.71.
+     - The mu bench in sign-off (row mu_within_frame at both corners), tests/test_mu.py, and tests/test_template.py (test_plain_p_zone_limit_on_mu at 4.71 and 4.72).
+   * - 7
+     - filler_placement fails with DPL-0002 on the CoreSite rows that ``-additional_sites`` keeps, and tapcell's checkerboard leaves a pMOS 39.8 um from its tie.
+     - high
+     - CoreSite rows deleted after pdngen, TAPs placed by the flow in every double row at most 38 um apart, and the tie distance checked on the routed GDS where sign-off's DRC of the block does not run the latch-up rules.
+     - Not built yet. Comes with the routed block (plan:block:routed, plan:block:tie_distance, plan:review:block_taps).
+   * - 8
+     - Node spacing as the least distance between drain diffusions of different nets always equals the gate length, so it cannot show the hardened layout.
+     - medium
+     - Spacing is measured across field oxide or a break, and pairs facing each other across one channel are listed apart.
+     - Not built yet. Comes with the study (plan:study:node_spacing, plan:review:spacing_across_gate).
+   * - R2.1
+     - With the band at 3.78 ± 1.55 um, the lowest drain contact of a pull-up inside the n+ ring has its Metal1 0.07 um below the VDD rail, where M1.b needs 0.18, and a Metal1-only cell has no other way out. The budget test passed, because it only asked whether a 0.30 um finger fits.
+     - high
+     - The ring inequality now includes the drain contact's Metal1 clearance from the VDD rail and the gate contacts' clearance from each ring (Cnt.e). They hold together only for a half height of 1.66 to 1.69 um, and 1.68 was taken (doc/template.rst).
+     - tests/test_template.py (half height 1.65 fails and 1.66 passes on the rail clearance, 1.69 passes and 1.70 fails on the guarded n zone, 1.55 fails), the sign-off fault first_plan_well, which plants 1.55 in a copy and must be caught by the budget test, and ``make ring-slice``. The slice drawn at 1.55 fails the kit's deck on M1.b and pSD.i1.
+   * - S1
+     - A pSD strip outside the n+ ring along a 0.15 um segment stands 0.21 um from the pSD inside the ring, less than pSD.b (0.31 um).
+     - medium
+     - Outside the n+ ring, pSD is drawn only at the cell's sides, where a neighbour's P+ Activ needs it.
+     - ``make ring-slice`` (no violation in the kit's deck).
+   * - S2
+     - The pSD over a 0.15 um ptap ring segment, with 0.03 um on each side, is 0.21 um wide, less than pSD.a (0.31 um).
+     - medium
+     - The segment's pSD is widened away from the nMOS, towards the NWell, where no rule limits it.
+     - ``make ring-slice`` (no violation in the kit's deck).
