@@ -155,3 +155,22 @@ def test_template_without_rules_fails():
 def test_bad_mu_file_fails(name):
     with pytest.raises(FrameError):
         template.load(mu_path=CASES / name)
+
+
+# the ring zones take the tighter of two limits, whichever it is
+def test_ring_n_zone_bound_by_gate_contact():
+    frame = template.load()
+    assert frame.ring_n_gates.high == pytest.approx(0.89)
+
+
+def test_ring_n_zone_bound_by_implant_when_contact_rule_is_looser():
+    frame = frame_with(rules__cnt_e=0.10)
+    assert frame.ring_n_gates.high == pytest.approx(0.90)
+
+
+def test_ring_p_zone_bound_by_gate_contact():
+    assert template.load().ring_p_gates.low == pytest.approx(3.31)
+
+
+def test_ring_p_zone_bound_by_implant_when_contact_rule_is_looser():
+    assert frame_with(rules__cnt_e=0.10).ring_p_gates.low == pytest.approx(3.30)
