@@ -91,19 +91,19 @@ class Drawing:
             self.pin(net, Box(0, span.low, self.width, span.high))
 
     def wells(self):
-        """NWell and pSD bands and thick oxide; a TAP cuts its own pSD."""
+        """NWell band and thick oxide over the whole cell."""
         well = self.frame.nwell_span
         self.rect("NWell", 0, well.low, self.width, well.high)
         grow = self.frame.tgo
         self.rect("ThickGateOx", -grow, -grow, self.width + grow, self.height + grow)
 
-    def standard_frame(self, psd=True):
+    def standard_frame(self):
+        """Outline, rails, wells and the full pSD band of a cell without ties."""
         self.outline()
         self.rails()
         self.wells()
-        if psd:
-            well = self.frame.nwell_span
-            self.rect("pSD", 0, well.low, self.width, well.high)
+        well = self.frame.nwell_span
+        self.rect("pSD", 0, well.low, self.width, well.high)
 
 
 def contact_centres(low, high, frame):
