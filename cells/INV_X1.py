@@ -1,3 +1,5 @@
+import math
+
 from hitox.layout import Box, Drawing, diffusion_contacts, drain_limit, gate_column
 from hitox.schematic import Device
 from hitox.template import snap
@@ -15,6 +17,16 @@ def devices(frame):
         Device("MN", "n", "Y", "A", "VSS", "VSS", frame.unit, lengths["length_n"]),
         Device("MP", "p", "Y", "A", "VDD", "VDD", snap(frame.mu * frame.unit), lengths["length_p"]),
     ]
+
+
+def input_pin(frame, x, contact_y):
+    """Metal1 over the gate contact that holds a Via1 on the first two Metal1 tracks from the contact's bottom up."""
+    rule, pitch = frame.rule, frame.tracks["metal1_pitch"]
+    half_via = rule("v1_a") / 2
+    low_track = math.ceil((contact_y - rule("cnt_a") / 2) / pitch - 1e-9) * pitch
+    half_width = half_via + rule("v1_c1")
+    return Box(snap(x - half_width), snap(low_track - half_via - rule("v1_c1")),
+               snap(x + half_width), snap(low_track + pitch + half_via + rule("v1_c1")))
 
 
 def draw(frame):
@@ -39,8 +51,7 @@ def draw(frame):
     # gate
     contact_y = snap(frame.p_activ.high + rule("cnt_e") + rule("cnt_a") / 2)
     gate_column(cell, x, n_strip, p_strip, contact_y)
-    pad = rule("cnt_a") / 2 + rule("m1_c1")
-    cell.pin("A", Box(x - 0.13, contact_y - pad - 0.04, x + 0.13, contact_y + 0.55))
+    cell.pin("A", input_pin(frame, x, contact_y))
 
     # supplies
     diffusion_contacts(cell, left, n_strip.y0, n_strip.y1, reach=frame.rail_span(0).high)

@@ -1,8 +1,5 @@
 import math
 import re
-import sys
-
-from hitox import template
 
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)")
 PIN = re.compile(r"^\s*PIN\s+(\S+)")
@@ -74,17 +71,3 @@ def unreachable(text, frame, supplies=("VDD", "VSS")):
                 faults.append(f"{macro} {pin}: no Metal1 and Metal2 track crossing holds a Via1")
     return faults
 
-
-def main(argv):
-    frame = template.load()
-    faults = []
-    for path in argv:
-        with open(path) as lef:
-            faults += unreachable(lef.read(), frame)
-    for fault in faults:
-        print(fault)
-    return 1 if faults else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
