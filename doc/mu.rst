@@ -128,20 +128,20 @@ Results
      - 252.2
      - 147.3
    * - drawn INV_X1 tplh (ps)
-     - 150.7
-     - 222.2
+     - 151.2
+     - 223.0
    * - drawn INV_X1 tphl (ps)
-     - 159.8
-     - 240.5
+     - 160.4
+     - 241.4
    * - drawn INV_X1 skew (%)
-     - -5.83
-     - -7.91
+     - -5.86
+     - -7.94
 
 The tt column was made by ``python -m hitox.mu --dir build/mu_drawn --netlist
 build/extracted/INV_X1.spice`` and the ss column by ``python -m hitox.mu
 --corner ss --dir build/mu_ss --netlist build/extracted/INV_X1.spice``, after
 ``signoff extract signoff/hitox33.toml INV_X1`` had written the netlist of the
-drawn cell (pMOS 1.025 um, from mu = 3.422). The drawn cell rises 6 to 8 %
+drawn cell of commit fe337d3 (pMOS 1.025 um, from mu = 3.422). The drawn cell rises 6 to 8 %
 faster than it falls at both corners. Its layout adds drain area and wiring
 that the sweep's schematic devices do not have, and the committed mu is kept
 from the sweep, as the sizing method defines it.
