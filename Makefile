@@ -20,7 +20,7 @@ all: signoff
 $(VENV)/ready: requirements.txt
 	$(call timed,environment,$(PYTHON312) -m venv $(VENV) \
 	  && $(VENV)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION) \
-	  && $(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt \
+	  && $(VENV)/bin/uv pip sync --quiet --compile-bytecode --python $(PY) requirements.txt \
 	  && touch $@)
 
 unit: $(VENV)/ready

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, and row O1 by the ordering tool.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table follows every fault that was found in the plan before or while it was
      - In the free mode AOI221 has no break with E in the middle of the pull-up chain, so AOI221_X1 would lose its break and the split would be credited with the move's gain.
      - medium
      - The ordering mode is an explicit input of every recipe.
-     - Not built yet. Comes with the ordering tool (plan:tool:ordering, plan:review:one_break).
+     - tests/test_euler.py: the chapter's mode keeps one break for AOI221 in every order, split or not, unfolded, folded by two and with the plan's folding of AOI221_X1 (test_planned_aoi221_x1_folding_has_exactly_one_break), while the free mode has none. The test that reads exactly one break from the drawn AOI221_X1 comes with that cell (plan:review:one_break).
    * - 6
      - The equal-delay pMOS width depends on the input edge, and the first frame had 0.01 um of margin in the p zone.
      - medium
@@ -67,3 +67,8 @@ This table follows every fault that was found in the plan before or while it was
      - medium
      - The segment's pSD is widened away from the nMOS, towards the NWell, where no rule limits it.
      - ``make ring-slice`` (no violation in the kit's deck).
+   * - O1
+     - The plan holds that in the folded AOI221 an unsplit E in the middle of the pull-up chain leaves a pull-down column empty in mid-row, so that only the split removes the break. In the free mode the search finds A, B, B, A, E, D, C, C, D, E with no break, because one of E's two pull-up fingers can close the p strip at the row's end, where the E column without a pull-down finger stands.
+     - medium
+     - Not fixed yet. AOI221_SPLIT_X1's gain over a moved, unsplit E must be stated from its measurements (step 4, pending row plan:review:split_gain).
+     - tests/test_euler.py (test_planned_folding_needs_no_split_in_the_free_mode) and doc/ordering.rst.

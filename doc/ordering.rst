@@ -1,0 +1,246 @@
+Ordering tool
+=============
+
+The ordering tool turns a logic expression F into the pull-down and pull-up networks of Y = !F and finds the gate orders with the fewest diffusion breaks when both strips share one poly order. The method is that of the chapter Static CMOS Gates of the shared digital-design text, in its sections on the duality of the pull-up and pull-down networks and on layout with stick diagrams and Euler paths. It lives in ``hitox/network.py`` and ``hitox/euler.py``.
+
+Networks
+--------
+
+``hitox.network`` parses F and builds each network as a networkx MultiGraph, with nets as nodes and transistors as edges. The pull-down network is F itself: a product is a series chain from Y to VSS, a sum is a parallel group. The pull-up network is the dual of F, with products and sums exchanged, and its series chains run from VDD to Y. Series chains keep the order in which the expression writes them, so for AOI221 the pull-down stacks are Y, A, B, VSS and Y, C, D, VSS, and the pull-up chain is VDD, A‖B, C‖D, E, Y, with E nearest the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40
+
+   * - Input
+     - Accepted
+   * - inputs
+     - single ASCII letters, any except Y, which is the output
+   * - AND
+     - ``*``, ``·``, ``&`` or two operands side by side (``AB``)
+   * - OR
+     - ``+`` or ``|``
+   * - grouping
+     - parentheses, AND binding tighter than OR
+
+An inverted literal (``!``, ``~``, ``'``, ``¬`` or ``/``), any other character, an empty expression and unbalanced parentheses are refused with one line on standard error and exit code 2, and nothing is written on standard output. The same holds for a bad option value.
+
+Transistors are named MN or MP followed by the input (MNA, MPE). Internal nodes are n1, n2 in the pull-down and p1, p2 in the pull-up network. An input given to ``--split`` becomes two parallel halves, named after the input with 1 and 2 appended (E1, E2), in both networks.
+
+Each transistor is sized by the chapter's rule, Wn = k·u and Wp = mu·k·u, with k the longest series path from rail to output through the transistor. A split half gets half of that width, but never less than the least legal width of 0.30 um, so the pull-down halves of E are 0.30 um each. Folding divides a transistor into N fingers of equal width, each a parallel edge between the same two nodes.
+
+Search
+------
+
+A column is one poly gate. It can hold one finger of that gate in the p strip, one in the n strip, or one in each. An input with Np pull-up and Nn pull-down fingers gets max(Np, Nn) columns, so the unfolded networks have one column for each input.
+
+A strip is interrupted between two neighbouring fingers that do not share a node, and across a run of columns without a finger between two fingers of the strip. A run of such columns at either end of the row interrupts nothing. Every interruption must be widened at one column boundary inside its span, and a widened boundary serves every interruption that spans it in either strip. The break count of an arrangement is the least number of widened boundaries. With unfolded networks it is the number of boundaries at which either strip is interrupted, as in the chapter.
+
+``hitox.euler`` tries every permutation of the columns and both orientations of every finger by a dynamic programme over the column sequence. The state is the set of fingers not yet placed, the last net of each strip and, for a strip that has a run of empty columns open, whether a widened boundary already lies in that run. Fingers of one transistor are interchangeable, so they are counted rather than named. Because interruptions close in order of their right ends, widening at the boundary where an unserved interruption closes gives the least count.
+
+The two modes differ only in which networks are searched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48
+
+   * - Mode
+     - Networks searched
+   * - chapter
+     - the series chains as the expression writes them, as the chapter's own tool assumes
+   * - free
+     - every permutation of every series chain in both networks (24 network pairs for AOI221)
+
+Every recipe names its mode, and the Python interface has no default. The command line uses the chapter's mode when ``--mode`` is not given.
+
+Orders that reach the least break count are ranked by, in turn, the fewest diffusion contacts on Y in both strips, the most transistors on Y whose input is a late input (the first factor of every product of F, so A, C and E for AOI221), and the order in which the expression writes the inputs. In the free mode an order is ranked by the best network pair that reaches it.
+
+Command line
+------------
+
+``python -m hitox.euler EXPR`` prints ``breaks: N``, one line ``order: A B D C`` for each order that reaches the least, best first, and a text stick diagram of the first order. In the diagram each strip shows its nets between the gate marks, ``][`` marks an interruption and ``.`` a column without a finger in that strip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--mode``
+     - ``chapter``
+     - ``chapter`` or ``free``
+   * - ``--fold N``
+     - 1
+     - fingers for every transistor of both networks
+   * - ``--fingers n:E=1``
+     - none
+     - finger count of one input in one strip, overriding ``--fold``; may be repeated
+   * - ``--split E``
+     - none
+     - input split into two parallel halves; may be repeated
+   * - ``--order "A B D C"``
+     - none
+     - evaluate this one gate sequence; it must hold every column exactly once
+   * - ``--jobs N``
+     - one a core
+     - worker processes that share the network pairs of the free mode
+
+For example, the folding of AOI221_X1 in the plan (every pull-up in two fingers, the A to D pull-downs in two fingers, E's pull-down in one) is searched with::
+
+   python -m hitox.euler "A*B + C*D + E" --mode chapter --fold 2 --fingers n:E=1
+
+Results
+-------
+
+Every figure below was printed by ``python -m hitox.euler`` with the expression and options of its row, at the commit that added this page. "Orders" counts the orders that reach the least, and "First order" is the best ranked of them. "Plan folding" is ``--fold 2 --fingers n:E=1`` for AOI221 and ``--fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1`` for the split AOI221, which is AOI221_SPLIT_X1's folding in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 16 8 30 8
+
+   * - Expression and split
+     - Mode
+     - Folding
+     - Least breaks
+     - First order
+     - Orders
+   * - ``A*B + C``
+     - chapter
+     - none
+     - 0
+     - B A C
+     - 4
+   * - ``A*B + C``
+     - free
+     - none
+     - 0
+     - B A C
+     - 4
+   * - ``A*B + C``
+     - chapter
+     - ``--fold 2``
+     - 0
+     - A A B C C B
+     - 12
+   * - ``A*B + C``
+     - free
+     - ``--fold 2``
+     - 0
+     - A A B C C B
+     - 12
+   * - ``A*B + C*D``
+     - chapter
+     - none
+     - 0
+     - A C D B
+     - 8
+   * - ``A*B + C*D``
+     - free
+     - none
+     - 0
+     - A C D B
+     - 16
+   * - ``A*B + C*D``
+     - chapter
+     - ``--fold 2``
+     - 0
+     - A A B D C C D B
+     - 40
+   * - ``A*B + C*D``
+     - free
+     - ``--fold 2``
+     - 0
+     - A A B D C C D B
+     - 80
+   * - ``A*B + C*D + E``
+     - chapter
+     - none
+     - 1
+     - A B D C E
+     - 36
+   * - ``A*B + C*D + E``
+     - free
+     - none
+     - 0
+     - A B E C D
+     - 8
+   * - ``A*B + C*D + E``
+     - chapter
+     - ``--fold 2``
+     - 1
+     - A A B B C C D E E D
+     - 376
+   * - ``A*B + C*D + E``
+     - free
+     - ``--fold 2``
+     - 0
+     - A A B E C D D C E B
+     - 40
+   * - ``A*B + C*D + E``
+     - chapter
+     - plan folding
+     - 1
+     - A A B B C D D C E E
+     - 386
+   * - ``A*B + C*D + E``
+     - free
+     - plan folding
+     - 0
+     - A B B A E D C C D E
+     - 16
+   * - ``A*B + C*D + E``, ``--split E``
+     - chapter
+     - none
+     - 1
+     - A C D B E1 E2
+     - 88
+   * - ``A*B + C*D + E``, ``--split E``
+     - free
+     - none
+     - 0
+     - A E1 D C E2 B
+     - 48
+   * - ``A*B + C*D + E``, ``--split E``
+     - chapter
+     - ``--fold 2``
+     - 1
+     - A A B B C C D E1 E1 E2 E2 D
+     - 3528
+   * - ``A*B + C*D + E``, ``--split E``
+     - free
+     - ``--fold 2``
+     - 0
+     - A A B E1 C D D C E1 E2 E2 B
+     - 1584
+   * - ``A*B + C*D + E``, ``--split E``
+     - chapter
+     - plan folding
+     - 1
+     - A A B B C C D E1 E2 D
+     - 752
+   * - ``A*B + C*D + E``, ``--split E``
+     - free
+     - plan folding
+     - 0
+     - A A B E1 C D D C E2 B
+     - 80
+
+Both claims of the chapter hold in the chapter's mode. AOI22 ordered A, B, D, C has no break and ordered A, B, C, D has one (``--order "A B C D"``). AOI221 keeps one break in every order, split or not, unfolded or folded by two.
+
+Beyond the chapter
+------------------
+
+The chapter's remedies for the AOI221 break are to accept it, to split a transistor or to rewrite the expression. The free mode shows that moving E to the middle of the pull-up chain (VDD, A‖B, E, C‖D, Y) removes the break by itself, with the order A, B, E, C, D. Splitting E adds nothing once E is moved: of the 24 network pairs of the split AOI221, every pair with E at either end of the pull-up chain keeps one break and every pair with E in the middle has none (order A, B, E1, C, D, E2 among them). Folding by two keeps every count.
+
+The plan's folding of AOI221_X1 goes further than the plan expected. The plan holds that an unsplit E in the middle of the folded pull-up chain leaves a column with no pull-down finger in mid-row, so that only the split removes the break. The search finds the order A, B, B, A, E, D, C, C, D, E with no break: E's two pull-up fingers both join p1 and p2, so one of them can close the p strip at the row's end, and the E column without a pull-down finger stands at that end. The split therefore removes no break in the folded cell either, and AOI221_SPLIT_X1's gain over a moved, unsplit E has to be stated from its measurements. This stands on the pending list as plan:review:split_gain until step 4 restates it.
+
+Tests
+-----
+
+``tests/test_network.py`` and ``tests/test_euler.py`` hold the claims above as tests. The break counts are compared with a plain permutation search, written apart from the tool on networks written out by hand, for AOI21, AOI22, AOI221, OAI21 and NAND3 in both modes. Each network's networkx Euler-path test is compared with its count of odd-degree nodes, every input vector is checked to make exactly one network conduct, and each transistor's stack depth is compared with the longest rail-to-output path that networkx finds through it.
+
+Search time
+-----------
+
+The search is single-threaded for one network pair. On the folded ten-column AOI221 with the plan's folding, on an eight-core machine (Intel Xeon at 2.0 GHz), the chapter's mode took 1.2 s and the free mode 17.4 s with ``--jobs 1``, 9.3 s with ``--jobs 2`` and 3.5 s with eight jobs. The unfolded AOI221 takes 1.3 s in the free mode. These were single runs of the command at the commit that added this page, and they include about 0.5 s of Python start-up. They are a benchmark, and no test depends on them.

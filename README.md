@@ -11,6 +11,10 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 
 The other cells of the plan (the four AOI221 variants, BUF_X2, TIEL, TIEH, FILL1, FILL4) and every view that is not built yet are listed in signoff/pending.
 
+## Ordering tool
+
+`python -m hitox.euler "A*B + C*D + E" --mode chapter` builds the pull-down and pull-up networks of Y = !F and prints the least number of diffusion breaks over every gate order, every order that reaches it and a stick diagram of the best. doc/ordering.rst describes the method, the options and the results for AOI21, AOI22 and AOI221.
+
 ## Use
 
 Two commands do all set-up on a fresh machine and build from source.
