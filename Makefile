@@ -4,23 +4,26 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := INV_X1 TAP
+CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
+# the machine sets PYTHONDONTWRITEBYTECODE, which makes every process compile its imports again
+unexport PYTHONDONTWRITEBYTECODE
 
 # each step leaves its wall time in build/times for doc/ci_budget.rst
 timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty update-views mu ring-slice signoff pending clean
 
 all: signoff
 
 $(VENV)/ready: requirements.txt
 	$(call timed,environment,$(PYTHON312) -m venv $(VENV) \
 	  && $(VENV)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION) \
-	  && $(VENV)/bin/uv pip sync --quiet --compile-bytecode --python $(PY) requirements.txt \
+	  && $(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt \
 	  && touch $@)
 
 unit: $(VENV)/ready
@@ -29,10 +32,19 @@ unit: $(VENV)/ready
 views: $(VENV)/ready
 	$(call timed,views,$(PY) -m hitox.build --out build $(CELLS))
 
+# the characteriser reads the netlists that sign-off extracts, so the Liberty matches its own runs
+liberty: views
+	signoff extract signoff/hitox33.toml $(CELLS)
+	$(call timed,characterisation,for corner in $(CORNERS); do \
+	  $(PY) -m hitox.char --corner $${corner%%_*} --jobs $(JOBS) --dir build/char \
+	    --out build/lib/hitox33_$$corner.lib $(CELLS) || exit 1; done)
+	$(PY) -m hitox.views.verilog --liberty build/lib/hitox33_tt_3p30V_25C.lib --out build/verilog/hitox33.v $(CELLS)
+
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
 
-update-views: views mu
+update-views: views mu liberty
+	cp build/lib/*.lib lib/
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
 	cp build/verilog/hitox33.v verilog/
@@ -42,7 +54,7 @@ ring-slice: $(VENV)/ready
 	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
 	$(call timed,ring_slice,$(PY) -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir build/drc/ring_slice --parts $(JOBS))
 
-signoff: views mu
+signoff: views mu liberty
 	$(call timed,signoff,signoff run signoff/hitox33.toml)
 
 pending:

@@ -9,7 +9,7 @@ from hitox.schematic import subcircuit, write_cdl
 ROOT = template.ROOT
 CELLS = ROOT / "cells"
 LIBRARY = ["INV_X1", "TAP"]
-VIEWS = ("gds", "cdl", "lef", "verilog")
+VIEWS = ("gds", "cdl", "lef")
 GENERATOR = "python -m hitox.build"
 
 
@@ -26,7 +26,7 @@ def recipe(name):
 
 
 def build(names, out, views, frame):
-    from hitox.views import lef, verilog
+    from hitox.views import lef
 
     for view in views:
         (out / view).mkdir(parents=True, exist_ok=True)
@@ -43,8 +43,6 @@ def build(names, out, views, frame):
     if "lef" in views:
         text = lef.site_lef(frame.site["name"], frame.site["width"], frame.site["height"])
         lef.write_lef(out / "lef" / f"{frame.site['name']}.lef", text, GENERATOR)
-    if "verilog" in views:
-        (out / "verilog" / "hitox33.v").write_text(verilog.library(names, GENERATOR))
 
 
 def main(argv=None):

@@ -44,6 +44,9 @@ class SpiceError(RuntimeError):
         self.folder = Path(folder)
         self.reason = reason
 
+    def __reduce__(self):
+        return type(self), (self.folder, self.reason)
+
 
 def spice_number(text):
     """Value of a SPICE number such as 4.2n, 1meg or 2.5e-9s."""
@@ -118,8 +121,12 @@ def check_stop(folder, figures, tstop):
         raise SpiceError(folder, f"transient stopped at {figures['tlast']:g} s, not at {tstop:g} s")
 
 
-def run(folder, deck, *, allow_fail=(), need=(), tstop=None):
-    """Run a deck (text, or the Path of a deck file) in folder and return its printed figures."""
+def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None):
+    """Run a deck (text, or the Path of a deck file) in folder and return its printed figures.
+
+    A deck with several transients gives stops, the stop time of each under the name of the
+    figure that prints its last time point.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(deck, Path) and not deck.is_file():
@@ -127,7 +134,7 @@ def run(folder, deck, *, allow_fail=(), need=(), tstop=None):
     text = deck.read_text() if isinstance(deck, Path) else deck
     try:
         text = one_thread(text)
-        if tstop is None:
+        if tstop is None and stops is None:
             tstop = stop_time(text)
     except ValueError as error:
         raise SpiceError(folder, str(error)) from None
@@ -155,6 +162,11 @@ def run(folder, deck, *, allow_fail=(), need=(), tstop=None):
         raise SpiceError(folder, "; ".join(problems))
     if tstop is not None:
         check_stop(folder, figures, tstop)
+    for name, stop in (stops or {}).items():
+        if name.lower() not in figures:
+            raise SpiceError(folder, f"transient deck printed no {name}")
+        if not math.isclose(figures[name.lower()], stop, rel_tol=1e-6):
+            raise SpiceError(folder, f"transient {name} stopped at {figures[name.lower()]:g} s, not at {stop:g} s")
 
     missing = [name for name in need if name.lower() not in figures]
     if missing:
