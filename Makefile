@@ -3,7 +3,7 @@ UV_VERSION := 0.13.15
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := INV_X1 TAP
+CELLS := INV_X1 TAP TIEL FILL1
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty extracted-tests update-views mu ring-slice signoff pending clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ liberty: views
 	    --out build/lib/hitox33_$$corner.lib $(CELLS) || exit 1; done)
 	$(PY) -m hitox.views.verilog --liberty build/lib/hitox33_tt_3p30V_25C.lib --out build/verilog/hitox33.v $(CELLS)
 
+# second opinions on the Liberty, which read the extracted netlists
+extracted-tests: liberty
+	$(call timed,extracted_tests,$(PY) -m pytest -q -m built)
+
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
 
@@ -61,7 +65,7 @@ pending:
 	@echo "signoff/pending, every item not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: unit ring-slice signoff pending
+test: unit extracted-tests ring-slice signoff pending
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ Library
 =================  ==============================================================
 Key                Value
 =================  ==============================================================
-cells              INV_X1, TAP
+cells              INV_X1, TAP, TIEL, FILL1
 layout             build/gds/{cell}.gds, written by ``python -m hitox.build``
 schematic          cdl/{cell}.cdl, written from each recipe's devices
 lef                lef/{cell}.lef and lef/hitox33_site.lef
@@ -22,16 +22,18 @@ tap                TAP
 Benches and rows of the project
 -------------------------------
 
-==================  ============================  =================================================
-Row                 Figure and bound              Bench
-==================  ============================  =================================================
-tap_supply_current  tap_supply.supply_pa ≤ 1 pA   benches/tap_supply.sp, the stated bench of TAP,
-                                                  which has no logic. Its ties extract as wires,
-                                                  so it reads zero.
-mu_within_frame     mu.mu ≤ 4.71                  ``python -m hitox.mu`` on the extracted INV_X1
-inv_skew            mu.drawn_skew_pct, -10 to     the same run (doc/mu.rst)
-                    10 %
-==================  ============================  =================================================
+===================  ==============================  =================================================
+Row                  Figure and bound                Bench
+===================  ==============================  =================================================
+tap_supply_current   tap_supply.supply_pa ≤ 1 pA     benches/tap_supply.sp, the stated bench of TAP,
+                                                     which has no logic. Its ties extract as wires,
+                                                     so it reads zero.
+fill_supply_current  fill_supply.supply_pa ≤ 1 pA    benches/fill_supply.sp, the stated bench of
+                                                     FILL1, which has no device, so it reads zero.
+mu_within_frame      mu.mu ≤ 4.71                    ``python -m hitox.mu`` on the extracted INV_X1
+inv_skew             mu.drawn_skew_pct, -10 to       the same run (doc/mu.rst)
+                     10 %
+===================  ==============================  =================================================
 
 Rebuilt views and faults
 ------------------------

@@ -174,9 +174,10 @@ def grid(unit_load):
     for slew, fanout in itertools.product(SLEWS, FANOUTS):
         load = fanout * unit_load
         settle = settle_time(load)
+        # whole picoseconds, so the deck's times and the stop check agree exactly
         first = START
-        second = first + slew * 1e-9 + settle
-        stop = second + slew * 1e-9 + settle
+        second = round(first + slew * 1e-9 + settle, 12)
+        stop = round(second + slew * 1e-9 + settle, 12)
         points.append(Point(slew, fanout, load, first, second, stop))
     return points
 

@@ -1,0 +1,181 @@
+from pathlib import Path
+
+import pytest
+
+from hitox import char, spice
+from hitox.char import CharError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TIGHT = (".options abstol=1e-18 gmin=1e-18",)
+
+
+def inverter(netlist=ROOT / "cdl" / "INV_X1.cdl"):
+    return char.Cell("INV_X1", "!A", ["A"], "Y", ["A", "Y", "VDD", "VSS"], 10.8864, Path(netlist).resolve())
+
+
+def aoi221():
+    return char.Cell("AOI221_X1", "!(A&B|C&D|E)", list("ABCDE"), "Y", list("ABCDEY") + ["VDD", "VSS"], 1.0)
+
+
+def arc(cell, points, folder, options=(), pin="A", side=None):
+    task = char.Task("arc", cell, char.CORNERS["tt"], Path(folder), pin, side or {}, points, options)
+    return char.run_task(task)
+
+
+# functions and arcs
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("!A", {"A": 0}, True),
+    ("!A", {"A": 1}, False),
+    ("!(A&B|C&D|E)", {"A": 1, "B": 1, "C": 0, "D": 0, "E": 0}, False),
+    ("!(A&B|C&D|E)", {"A": 1, "B": 0, "C": 0, "D": 1, "E": 0}, True),
+    ("0", {}, False),
+    ("1", {}, True),
+])
+def test_function_values(function, levels, value):
+    assert char.evaluate(function, levels) is value
+
+
+@pytest.mark.parametrize("function", ["!A$", "!(A&Q)", "import os"])
+def test_garbled_function_fails(function):
+    with pytest.raises(CharError):
+        char.evaluate(function, {"A": 1})
+
+
+def test_aoi221_sensitising_side_states():
+    arcs = aoi221().arcs()
+    by_pin = {pin: [side for arc_pin, side, _ in arcs if arc_pin == pin] for pin in "ABCDE"}
+    assert {pin: len(sides) for pin, sides in by_pin.items()} == {"A": 3, "B": 3, "C": 3, "D": 3, "E": 9}
+    assert all(side["B"] == 1 and side["E"] == 0 and not (side["C"] and side["D"]) for side in by_pin["A"])
+    assert {sense for _, _, sense in arcs} == {"negative_unate"}
+
+
+def test_when_and_state_names():
+    assert char.when({"B": 1, "C": 0}) == "B&!C"
+    assert char.state_name({"B": 1, "C": 0}) == "B1_C0"
+    assert char.state_name({}) == "alone"
+
+
+# picking the slowest and the greatest
+
+def edge(delay, transition=0.1, charge=1e-15):
+    return {"delay": delay, "transition": transition, "energy": 0.0, "input_charge": charge}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_arc_takes_the_slowest_state_with_its_transition(order):
+    fast = {"rise": edge(0.10, 0.30), "fall": edge(0.20, 0.25)}
+    slow = {"rise": edge(0.15, 0.20), "fall": edge(0.12, 0.40)}
+    entries = [fast, slow] if order == 0 else [slow, fast]
+    merged = char.slowest(entries)
+    assert merged["rise"] == slow["rise"]
+    assert merged["fall"] == fast["fall"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_capacitance_takes_the_greatest_state(order):
+    small = ({"rise": edge(0.1, charge=3.0e-15), "fall": edge(0.1, charge=2.0e-15)},)
+    large = ({"rise": edge(0.1, charge=3.3e-15), "fall": edge(0.1, charge=1.0e-15)},)
+    arcs = [(("A", {"B": 0}, "negative_unate"), small), (("A", {"B": 1}, "negative_unate"), large)]
+    if order:
+        arcs.reverse()
+    rise, fall = char.pin_capacitance(arcs, "A", 0, 3.3)
+    assert rise == pytest.approx(2.0e-15 / 3.3)
+    assert fall == pytest.approx(3.3e-15 / 3.3)
+
+
+def test_nominal_point_is_the_grid_point_at_a_tenth_of_a_nanosecond_and_four_loads():
+    points = char.grid(2.7e-15)
+    point = points[char.nominal_index(points)]
+    assert (point.slew, point.fanout) == (0.1, 4)
+
+
+@pytest.mark.parametrize("target, expected", [(0.14, 0.1), (0.15, 0.2)])
+def test_nominal_slew_rounds_in_log_scale(monkeypatch, target, expected):
+    monkeypatch.setattr(char, "NOMINAL", (target, 4))
+    points = char.grid(2.7e-15)
+    assert points[char.nominal_index(points)].slew == expected
+
+
+def test_grid_spans_one_to_sixteen_loads_with_room_to_settle():
+    points = char.grid(2.7e-15)
+    assert len(points) == 49
+    assert {point.fanout for point in points} == {1, 2, 4, 6, 8, 12, 16}
+    for point in points:
+        assert point.second - point.first >= point.slew * 1e-9 + char.SETTLE_LEAST - 1e-15
+        assert point.stop - point.second == pytest.approx(point.second - point.first)
+
+
+# simulation
+
+def test_aborted_transient_fails_the_characteriser(monkeypatch, tmp_path):
+    monkeypatch.setattr(char, "STEP", "1p")
+    points = char.grid(2.734e-15)
+    with pytest.raises(spice.SpiceError, match="Timestep too small|status"):
+        arc(inverter(), [points[0]], tmp_path, TIGHT)
+
+
+def test_weak_pull_up_rises_slower_than_it_falls(tmp_path):
+    points = char.grid(2.734e-15)
+    table = arc(inverter(CASES / "char_inv_skewed.cdl"), [points[16]], tmp_path)
+    entry = table[0]
+    assert entry["rise"]["delay"] > 3 * entry["fall"]["delay"]
+    assert entry["rise"]["transition"] > 3 * entry["fall"]["transition"]
+
+
+def test_energy_takes_out_the_load_only_on_the_rising_output(tmp_path):
+    points = char.grid(2.734e-15)
+    small, large = points[0], points[6]
+    table = arc(inverter(), [small, large], tmp_path)
+    grown_rise = table[1]["rise"]["energy"] - table[0]["rise"]["energy"]
+    grown_fall = table[1]["fall"]["energy"] - table[0]["fall"]["energy"]
+    assert abs(grown_rise) < 0.1 * (large.load - small.load) * 3.3 ** 2
+    assert abs(grown_fall) < 0.1 * (large.load - small.load) * 3.3 ** 2
+
+
+def test_output_against_the_function_fails_the_leakage_run(tmp_path):
+    task = char.Task("leakage", inverter(CASES / "char_inv_wrong.cdl"), char.CORNERS["tt"], tmp_path)
+    with pytest.raises(CharError, match="where the function gives"):
+        char.run_task(task)
+
+
+def test_leakage_is_the_same_at_the_default_and_a_tight_abstol(tmp_path):
+    cell = inverter()
+    runs = []
+    for options, folder in (((), "default"), (TIGHT, "tight")):
+        task = char.Task("leakage", cell, char.CORNERS["tt"], tmp_path / folder, options=options)
+        runs.append(dict((char.when(vector), watts) for vector, watts in char.run_task(task)))
+    default, tight = runs
+    for state in default:
+        assert default[state] == pytest.approx(tight[state], rel=1e-3)
+        assert 1e-14 < default[state] < 1e-11
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="no extracted netlist"):
+        char.load_cell("INV_X1", tmp_path)
+
+
+# sign-off configuration
+
+def test_spice_section_of_the_configuration_adds_nothing():
+    assert char.spice_section(ROOT / "signoff" / "hitox33.toml") == ()
+
+
+def test_spice_section_options_become_deck_lines(tmp_path):
+    config = tmp_path / "with.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    assert char.spice_section(config) == (".options reltol=1e-4",)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[spice]\nseed = 1\n', "not understood"),
+    ('[spice]\ninit = ["set ngbehavior=hs"]\n', "not carried"),
+    ('[spice\noptions = "x"\n', "Expected|Invalid|expected"),
+])
+def test_bad_spice_section_fails(tmp_path, text, words):
+    config = tmp_path / "bad.toml"
+    config.write_text(text)
+    with pytest.raises(Exception, match=words):
+        char.spice_section(config)

@@ -8,8 +8,10 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 |---|---|---|
 | INV_X1 | Y = !A | drawn, CDL, LEF, Verilog |
 | TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Verilog |
+| TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Verilog |
+| FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Verilog |
 
-The other cells of the plan (the four AOI221 variants, BUF_X2, TIEL, TIEH, FILL1, FILL4) and every view that is not built yet are listed in signoff/pending.
+The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
 ## Ordering tool
 
