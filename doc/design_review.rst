@@ -16,12 +16,12 @@ This table follows every fault that was found in the plan before or while it was
      - gmin and abstol of 1e-18 in the [spice] section reach every sign-off simulation, so transients abort with 'Timestep too small' and most leakage vectors fall back to a transient operating point far too high.
      - high
      - signoff/hitox33.toml has no [spice] section. Leakage is taken from DC operating points at default tolerances.
-     - Not built yet. The test that runs one arc under the configuration's exact [spice] section and the DC leakage test at default and tight abstol come with the characteriser (pending rows plan:review:spice_section_arc and plan:review:leakage_abstol).
+     - tests/test_char.py (INV_X1's leakage states are equal to 0.1% at the default tolerances and at an abstol and gmin of 1e-18 in DC) and tests/test_char_built.py (INV_X1's whole grid at tt runs under the configuration's exact [spice] section, which is empty). The AOI221 arc under that section comes with AOI221_X1 (plan:review:spice_section_arc).
    * - 2
      - An aborted transient leaves one time point at 3.3 V, which reads as 'no upset', so the critical-charge bisection climbs to the top of its range.
      - high
      - A run counts only with exit status 0, no error or 'Timestep too small' in its log and its last time point at the stop time. hitox.spice enforces this for every ngspice run of the project.
-     - tests/test_spice.py (an aborted transient, a short last time point, a non-zero exit and a failed measurement each raise). The critical-charge bench and its own aborted-run test are not built yet (plan:review:aborted_qcrit).
+     - tests/test_spice.py (an aborted transient, a short last time point, a non-zero exit and a failed measurement each raise) and tests/test_char.py (a transient aborted by a 1 ps step limit under tight tolerances stops the characteriser). The critical-charge bench and its own aborted-run test are not built yet (plan:review:aborted_qcrit).
    * - 3
      - With the NWell band at 3.78 ± 2.05 um no legal nMOS fits inside the guard rings of AOI221_HARD_X1, and straight poly from n to p crosses the ring segments.
      - high

@@ -6,16 +6,20 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 
 | Cell | Function | State |
 |---|---|---|
-| INV_X1 | Y = !A | drawn, CDL, LEF, Verilog |
-| TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Verilog |
-| TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Verilog |
-| FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Verilog |
+| INV_X1 | Y = !A | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify |
+| TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Liberty (area), Verilog |
+| TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Liberty at tt and ss, Verilog |
+| FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Liberty (area), Verilog |
 
 The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
 ## Ordering tool
 
 `python -m hitox.euler "A*B + C*D + E" --mode chapter` builds the pull-down and pull-up networks of Y = !F and prints the least number of diffusion breaks over every gate order, every order that reaches it and a stick diagram of the best. doc/ordering.rst describes the method, the options and the results for AOI21, AOI22 and AOI221.
+
+## Characterisation
+
+`make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions and the results.
 
 ## Use
 
@@ -24,7 +28,7 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu and runs `signoff run signoff/hitox33.toml` |
-| `make test` | runs the unit tests and then everything CI runs: views, the guarded-ring slice through the kit's DRC deck, sign-off, and prints signoff/pending |
+| `make test` | runs the unit tests and then everything CI runs: views, characterisation and the tests that read its output, the guarded-ring slice through the kit's DRC deck, sign-off, and prints signoff/pending |
 
 After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones. Sign-off's rebuilt check fails while they differ.
 
@@ -41,7 +45,8 @@ Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the p
 | cells | one recipe for each cell: pins, function, devices and layout |
 | hitox | the generators, views, template and benches |
 | tech | the cell frame (template.toml), the measured mu (mu.toml) and the guarded-ring slice |
-| cdl, lef, verilog | committed views, each written by `python -m hitox.build` |
+| cdl, lef | committed views, written by `python -m hitox.build` |
+| lib, verilog | committed Liberty and Verilog, written by `python -m hitox.char` and `python -m hitox.views.verilog` |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | benches | sign-off decks |
 | doc | reference manual |
