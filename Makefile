@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty extracted-tests update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty extracted-tests datasheets update-views mu ring-slice signoff pending clean
 
 all: signoff
 
@@ -44,6 +44,17 @@ liberty: views
 extracted-tests: liberty
 	$(call timed,extracted_tests,$(PY) -m pytest -q -m built)
 
+# the pages are built from the committed Liberty and LEF, and update-views renews them after copying those
+datasheets: views
+	$(call timed,datasheets,$(PY) -m hitox.datasheet --out build/datasheets $(CELLS))
+	@for cell in $(CELLS); do \
+	  cmp -s build/datasheets/$$cell.rst doc/datasheets/$$cell.rst || { \
+	    echo "doc/datasheets/$$cell.rst is missing or differs from build/datasheets/$$cell.rst;" \
+	      "make update-views copies the built page" >&2; exit 1; }; done
+	@for page in doc/datasheets/*.rst; do cell=$${page##*/}; \
+	  case " $(CELLS) " in *" $${cell%.rst} "*) ;; \
+	    *) echo "$$page belongs to no cell of CELLS; remove it" >&2; exit 1;; esac; done
+
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
 
@@ -53,6 +64,9 @@ update-views: views mu liberty
 	cp build/lef/*.lef lef/
 	cp build/verilog/hitox33.v verilog/
 	cp build/mu/mu.toml tech/mu.toml
+	$(PY) -m hitox.datasheet --out build/datasheets $(CELLS)
+	mkdir -p doc/datasheets
+	cp $(CELLS:%=build/datasheets/%.rst) doc/datasheets/
 
 ring-slice: $(VENV)/ready
 	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
@@ -65,7 +79,7 @@ pending:
 	@echo "signoff/pending, every item not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: unit extracted-tests ring-slice signoff pending
+test: unit extracted-tests ring-slice datasheets signoff pending
 
 clean:
 	rm -rf build

@@ -34,15 +34,15 @@ def _text(value):
     return str(value).strip().strip('"')
 
 
-def _nearest(index, target):
+def nearest(index, target):
+    """Position of the grid point nearest the target on a log scale, in either order of the index."""
+    if target <= 0 or min(index) <= 0:
+        raise ValueError(f"grid {list(index)} and target {target} must be positive for a log-scale nearest point")
     return min(range(len(index)), key=lambda position: abs(math.log(index[position] / target)))
 
 
-def specify_delays(path):
-    """Rise and fall delay of every timing arc in a Liberty file, by cell, at the nominal grid point.
-
-    Returns {cell: [(related pin, output pin, when or None, rise ns, fall ns)]}.
-    """
+def read_liberty(path):
+    """The library group of a Liberty file and its cells by name."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -52,13 +52,33 @@ def specify_delays(path):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise ValueError(f"{path}: cannot read the Liberty file ({error})") from None
-    cells = {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    return library, {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
+
+
+def nominal_load(cells, path):
+    """NOMINAL_FANOUT inputs of INV_X1, in the Liberty's capacitance unit."""
     if UNIT_CELL not in cells:
         raise ValueError(f"{path}: no {UNIT_CELL}, whose input is the unit load")
     unit_pin = [pin for pin in cells[UNIT_CELL].get_groups("pin") if _text(pin.args[0]) == UNIT_PIN]
     if not unit_pin or unit_pin[0].get("capacitance") is None:
         raise ValueError(f"{path}: {UNIT_CELL} pin {UNIT_PIN} has no capacitance")
-    load = NOMINAL_FANOUT * float(unit_pin[0]["capacitance"])
+    return NOMINAL_FANOUT * float(unit_pin[0]["capacitance"])
+
+
+def nominal_point(table, load, slew=NOMINAL_SLEW):
+    """Row and column of a table's grid point nearest the nominal slew and load."""
+    slews = table.get_array("index_1")[0]
+    loads = table.get_array("index_2")[0]
+    return nearest(slews, slew), nearest(loads, load)
+
+
+def specify_delays(path):
+    """Rise and fall delay of every timing arc in a Liberty file, by cell, at the nominal grid point.
+
+    Returns {cell: [(related pin, output pin, when or None, rise ns, fall ns)]}.
+    """
+    _, cells = read_liberty(path)
+    load = nominal_load(cells, path)
 
     delays = {}
     for name, cell in cells.items():
@@ -68,9 +88,7 @@ def specify_delays(path):
                 values = []
                 for table_name in ("cell_rise", "cell_fall"):
                     table = timing.get_group(table_name)
-                    slews = table.get_array("index_1")[0]
-                    loads = table.get_array("index_2")[0]
-                    row, column = _nearest(slews, NOMINAL_SLEW), _nearest(loads, load)
+                    row, column = nominal_point(table, load)
                     values.append(float(table.get_array("values")[row][column]))
                 condition = timing.get("when")
                 arcs.append((_text(timing["related_pin"]), _text(pin.args[0]),

@@ -6,10 +6,10 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 
 | Cell | Function | State |
 |---|---|---|
-| INV_X1 | Y = !A | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify |
-| TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Liberty (area), Verilog |
-| TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Liberty at tt and ss, Verilog |
-| FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Liberty (area), Verilog |
+| INV_X1 | Y = !A | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
+| TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Liberty (area), Verilog, datasheet |
+| TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Liberty at tt and ss, Verilog, datasheet |
+| FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Liberty (area), Verilog, datasheet |
 
 The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
@@ -28,9 +28,11 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu and runs `signoff run signoff/hitox33.toml` |
-| `make test` | runs the unit tests and then everything CI runs: views, characterisation and the tests that read its output, the guarded-ring slice through the kit's DRC deck, sign-off, and prints signoff/pending |
+| `make test` | runs the unit tests and then everything CI runs: views, characterisation and the tests that read its output, the guarded-ring slice through the kit's DRC deck, the datasheets, sign-off, and prints signoff/pending |
 
-After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones. Sign-off's rebuilt check fails while they differ.
+After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
+
+Each cell has a one-page datasheet, doc/datasheets/CELL.rst, written by `python -m hitox.datasheet` from the recipe, the committed LEF and the Liberty files of both corners. `make datasheets` builds the pages and the layout pictures into build/datasheets and fails while a committed page differs from its rebuilt one. The pictures are rendered from build/gds with KLayout and are never committed.
 
 ## Tools
 
@@ -49,7 +51,7 @@ Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the p
 | lib, verilog | committed Liberty and Verilog, written by `python -m hitox.char` and `python -m hitox.views.verilog` |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | benches | sign-off decks |
-| doc | reference manual |
+| doc | reference manual, with a datasheet for each cell in doc/datasheets |
 | tests | unit tests, own cases in tests/cases, files from elsewhere in tests/fixtures |
 
 DEVELOPERS.md holds the rules that the project's own checks and tests follow.
