@@ -1,4 +1,4 @@
-from hitox.layout import Box, Drawing, diffusion_contacts, drain_limit, gate_column
+from hitox.layout import Box, Drawing, diffusion_contacts, drain_limit, gate_column, single_column
 from hitox.schematic import Device
 from hitox.template import snap
 
@@ -22,19 +22,9 @@ def draw(frame):
     cell.standard_frame()
     n_device, p_device = devices(frame)
     rule = frame.rule
-    x = snap(cell.width / 2)
 
-    # columns
-    half = frame.devices["length_n"] / 2
-    offset = snap(half + rule("cnt_f") + rule("cnt_a") / 2)
-    left, right = x - offset, x + offset
-    edge = offset + rule("cnt_a") / 2 + rule("cnt_c")
-
-    # strips
-    n_low = frame.n_zone["gate_bottom"]
-    n_strip = cell.rect("Activ", x - edge, n_low, x + edge, n_low + n_device.width)
-    p_low = frame.p_activ.low
-    p_strip = cell.rect("Activ", x - edge, p_low, x + edge, p_low + p_device.width)
+    # columns and strips
+    x, left, right, n_strip, p_strip = single_column(cell, n_device.width, p_device.width)
 
     # supplies, with the pull-up turned so that H and Y do not cross
     ground = diffusion_contacts(cell, left, n_strip.y0, n_strip.y1, reach=frame.rail_span(0).high)

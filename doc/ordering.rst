@@ -238,9 +238,9 @@ The plan's folding of AOI221_X1 goes further than the plan expected. The plan ho
 Tests
 -----
 
-``tests/test_network.py`` and ``tests/test_euler.py`` hold the claims above as tests. The break counts are compared with a plain permutation search, written apart from the tool on networks written out by hand, for AOI21, AOI22, AOI221, OAI21 and NAND3 in both modes. Each network's networkx Euler-path test is compared with its count of odd-degree nodes, every input vector is checked to make exactly one network conduct, and each transistor's stack depth is compared with the longest rail-to-output path that networkx finds through it.
+``tests/test_network.py`` and ``tests/test_euler.py`` hold the claims above as tests. The break counts are compared with a plain permutation search, written apart from the tool on networks that the test builds from each gate's sum-of-products or product-of-sums form, for AOI21, AOI22, AOI221, OAI21 and NAND3 in both modes. Each network's networkx Euler-path test is compared with its count of odd-degree nodes, every input vector is checked to make exactly one network conduct, and each transistor's stack depth is compared with the longest rail-to-output path that networkx finds through it.
 
 Search time
 -----------
 
-The search is single-threaded for one network pair. On the folded ten-column AOI221 with the plan's folding, on an eight-core machine (Intel Xeon at 2.0 GHz), the chapter's mode took 1.2 s and the free mode 17.4 s with ``--jobs 1``, 9.3 s with ``--jobs 2`` and 3.5 s with eight jobs. The unfolded AOI221 takes 1.3 s in the free mode. These were single runs of the command at the commit that added this page, and they include about 0.5 s of Python start-up. They are a benchmark, and no test depends on them.
+The search is single-threaded for one network pair. On the folded ten-column AOI221 with the plan's folding, on an eight-core machine at 2.0 GHz, the chapter's mode took 1.2 s and the free mode 17.4 s with ``--jobs 1``, 9.3 s with ``--jobs 2`` and 3.5 s with eight jobs. The unfolded AOI221 takes 1.3 s in the free mode. These were single runs of the command at the commit that added this page, and they include about 0.5 s of Python start-up. They are a benchmark, and no test depends on them.

@@ -154,3 +154,17 @@ def diffusion_contacts(drawing, x, low, high, reach=None):
 def drain_limit(frame):
     """Highest Activ edge that a pull-up drain contact column may use below the VDD rail."""
     return snap(frame.vdd_rail.low - frame.rule("m1_b") - frame.rule("m1_c1") + frame.rule("cnt_c"))
+
+
+def single_column(drawing, n_width, p_width):
+    """The n and p strips of one contacted gate at the cell's centre, with the contact columns' x."""
+    frame, rule = drawing.frame, drawing.frame.rule
+    x = snap(drawing.width / 2)
+    half = frame.devices["length_n"] / 2
+    offset = snap(half + rule("cnt_f") + rule("cnt_a") / 2)
+    edge = offset + rule("cnt_a") / 2 + rule("cnt_c")
+    n_low = frame.n_zone["gate_bottom"]
+    n_strip = drawing.rect("Activ", x - edge, n_low, x + edge, n_low + n_width)
+    p_low = frame.p_activ.low
+    p_strip = drawing.rect("Activ", x - edge, p_low, x + edge, p_low + p_width)
+    return x, x - offset, x + offset, n_strip, p_strip
