@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty extracted-tests datasheets update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty extracted-tests datasheets block update-views mu ring-slice signoff pending clean
 
 all: signoff
 
@@ -40,8 +40,8 @@ liberty: views
 	    --out build/lib/hitox33_$$corner.lib $(CELLS) || exit 1; done)
 	$(PY) -m hitox.views.verilog --liberty build/lib/hitox33_tt_3p30V_25C.lib --out build/verilog/hitox33.v $(CELLS)
 
-# second opinions on the Liberty, which read the extracted netlists
-extracted-tests: liberty
+# second opinions on the Liberty and the tap rows of the routed block, which read build/
+extracted-tests: liberty block
 	$(call timed,extracted_tests,$(PY) -m pytest -q -m built)
 
 # the pages are built from the committed Liberty and LEF, and update-views renews them after copying those
@@ -54,6 +54,14 @@ datasheets: views
 	@for page in doc/datasheets/*.rst; do cell=$${page##*/}; \
 	  case " $(CELLS) " in *" $${cell%.rst} "*) ;; \
 	    *) echo "$$page belongs to no cell of CELLS; remove it" >&2; exit 1;; esac; done
+
+# the routed block of the row cells, streamed with the cells' own layouts
+block: views liberty
+	@mkdir -p build/block
+	$(call timed,block,openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 \
+	  || { tail -20 build/block/flow.log; exit 1; }; \
+	  $(PY) block/stream.py build/block/6_final.def build/block/6_final.gds \
+	    --cells $(CELLS) --picture build/block/6_final.png)
 
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
@@ -72,7 +80,7 @@ ring-slice: $(VENV)/ready
 	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
 	$(call timed,ring_slice,$(PY) -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir build/drc/ring_slice --parts $(JOBS))
 
-signoff: views mu liberty
+signoff: views mu liberty block
 	$(call timed,signoff,signoff run signoff/hitox33.toml)
 
 pending:

@@ -1,0 +1,29 @@
+// slow-control enable and select decoding from the central cells
+module hitox33_demo (
+  input  enable_n,
+  input  [3:0] select,
+  output enable,
+  output enable_buffered,
+  output [3:0] select_n,
+  output spare_low,
+  output spare_high
+);
+  wire enable_copy_n;
+  wire tie_low;
+
+  // enable, and a copy through two more stages
+  INV_X1 u_enable (.A(enable_n), .Y(enable));
+  INV_X1 u_enable_copy (.A(enable), .Y(enable_copy_n));
+  INV_X1 u_enable_buffer (.A(enable_copy_n), .Y(enable_buffered));
+
+  // select lines, active low
+  INV_X1 u_select0 (.A(select[0]), .Y(select_n[0]));
+  INV_X1 u_select1 (.A(select[1]), .Y(select_n[1]));
+  INV_X1 u_select2 (.A(select[2]), .Y(select_n[2]));
+  INV_X1 u_select3 (.A(select[3]), .Y(select_n[3]));
+
+  // spare levels from tie cells
+  TIEL u_tie (.Y(tie_low));
+  INV_X1 u_spare (.A(tie_low), .Y(spare_high));
+  TIEL u_tie_spare (.Y(spare_low));
+endmodule

@@ -1,0 +1,83 @@
+Routed block
+============
+
+The block hitox33_demo (``block/hitox33_demo.v``) is a structural netlist of the library's row cells, placed and routed by OpenROAD and streamed with the cells' own layouts. It shows that the cells abut on double-height rows, that a router reaches their Metal1 pins, and that the result passes the kit's DRC and a transistor-level LVS. It holds the slow-control enable and select decoding, and it grows to every row cell as cells are added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40
+
+   * - Port
+     - Direction
+     - Function
+   * - enable_n
+     - input
+     - enable, active low
+   * - select[3:0]
+     - input
+     - select lines
+   * - enable
+     - output
+     - enable, active high
+   * - enable_buffered
+     - output
+     - enable through two more inverters
+   * - select_n[3:0]
+     - output
+     - select lines, active low
+   * - spare_low
+     - output
+     - 0 from a TIEL
+   * - spare_high
+     - output
+     - 1, a TIEL through an INV_X1
+
+Flow
+----
+
+``make block`` runs ``openroad -exit -no_init block/flow.tcl`` and then ``block/stream.py``. The flow reads the kit's technology LEF, the kit's cell LEF for its CoreSite alone, the project's LEF and the typical Liberty.
+
+1. ``initialize_floorplan -site CoreSite -additional_sites hitox33_site`` makes CoreSite rows of 3.78 um and, on every other one, a double-height hitox33_site row. Because every cell has VSS at both edges and VDD in the middle, a double row may be flipped.
+2. ``block/make_tracks.tcl`` puts horizontal tracks at 0.42 um from y = 0 and vertical tracks at 0.48 um from x = 0.24, the cells' own grid.
+3. ``block/pdn.tcl`` draws Metal1 rails of 0.44 um along every CoreSite row edge, which gives VSS, VDD and VSS across each double row, and straps of 1.0 um on Metal4 (15.36 um pitch) and Metal5 (15.12 um pitch).
+4. The CoreSite rows are deleted, so that filler placement sees only the double rows (DPL-0002 otherwise).
+5. ``block/tapcell.tcl`` places a TAP at both ends of every double row and more between them where the ends lie over 38 um apart. The kit's tapcell is not used, because its checkerboard assumes that neighbouring rows share a well, and each double row has an NWell band of its own (design-review finding 7).
+6. Global and detailed placement, global and detailed routing on Metal2 to Metal5, and FILL1 in every gap. The flow stops with an error if the detailed router leaves a violation.
+
+No step draws random numbers (``place_pins`` runs without ``-random``), so the block is the same on every run. ``block/stream.py`` reads build/block/6_final.def with KLayout, with the kit's sg13g2.map for the layers and each cell's GDS from build/gds in place of its LEF abstract, and writes build/block/6_final.gds. A cell in the DEF with no layout stops it. It also renders build/block/6_final.png, which is not committed.
+
+Results
+-------
+
+The figures below come from ``make block`` and ``signoff run signoff/hitox33.toml`` at the commit that added this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Item
+     - Value
+   * - Die
+     - 40.32 by 34.02 um
+   * - Core
+     - 30.72 by 26.46 um, from (4.80, 3.78)
+   * - Rows
+     - three double rows of 64 hitox33_site each, at y = 3.78, 11.34 and 18.90 um, the middle one flipped
+   * - Instances
+     - 154: 8 INV_X1, 2 TIEL, 6 TAP and 138 FILL1
+   * - Taps
+     - two a row, 28.8 um apart, so no device lies more than 14.4 um along the row from a TAP
+   * - Wire length
+     - 290.1 um after detailed routing (249.9 um on Metal2, 40.3 um on Metal3)
+   * - Detailed routing
+     - 0 violations
+   * - Sign-off, routed
+     - every row cell used as now drawn, LVS of 20 devices matches, the kit's KLayout DRC finds no violation
+
+.. image:: ../build/block/6_final.png
+   :alt: routed block hitox33_demo
+
+Latch-up
+--------
+
+Sign-off's routed check runs the kit's DRC deck on the block's GDS and, in a second run, the kit's maximal deck with its latch-up rules. That run's log (build/signoff/hitox33/routed/extra.log) lists LU.a, LU.c, LU.c1, LU.d and LU.d1, each with 0 errors. LU.a is the distance from P+ Activ in NWell to an ntap, so sign-off judges it. The kit's deck has no LU.b, the distance from N+ Activ in the substrate to a ptap, so that rule ran on neither cells nor block.

@@ -21,13 +21,17 @@ The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) a
 
 `make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions and the results.
 
+## Routed block
+
+`make block` places and routes block/hitox33_demo.v, a small block of the row cells, with OpenROAD (block/flow.tcl) on double-height rows with a TAP at both ends of every row, and streams it with the cells' layouts into build/block/6_final.gds (block/stream.py). Sign-off's routed check runs the kit's DRC and LVS on it. doc/block.rst describes the flow and its results.
+
 ## Use
 
 Two commands do all set-up on a fresh machine and build from source.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu and runs `signoff run signoff/hitox33.toml` |
+| `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu, routes the block and runs `signoff run signoff/hitox33.toml` |
 | `make test` | runs the unit tests and then everything CI runs: views, characterisation and the tests that read its output, the guarded-ring slice through the kit's DRC deck, the datasheets, sign-off, and prints signoff/pending |
 
 After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
@@ -36,7 +40,7 @@ Each cell has a one-page datasheet, doc/datasheets/CELL.rst, written by `python 
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, KLayout 0.30, Magic, Netgen, GNU Make and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk), and the kit's DRC script runs under $PYTHON_EXE, a Python with the klayout module.
+The project needs these tools on the PATH: ngspice 45, KLayout 0.30, Magic, Netgen, OpenROAD, GNU Make and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk), and the kit's DRC script runs under $PYTHON_EXE, a Python with the klayout module.
 
 Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the pinned packages of requirements.txt come from PyPI. Layouts are drawn with gdsfactory 9.51 on a layer map read from the kit's own layer properties file (sg13g2.lyp). ihp-gdsfactory 2.0.1 is not used, because importing it loads its circuit models and their simulation packages, which took 23 s for each process here, while the project needs only the layer numbers.
 
@@ -51,6 +55,7 @@ Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the p
 | lib, verilog | committed Liberty and Verilog, written by `python -m hitox.char` and `python -m hitox.views.verilog` |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | benches | sign-off decks |
+| block | the routed block: netlist, OpenROAD scripts and the stream script |
 | doc | reference manual, with a datasheet for each cell in doc/datasheets |
 | tests | unit tests, own cases in tests/cases, files from elsewhere in tests/fixtures |
 
