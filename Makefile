@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty extracted-tests datasheets block update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty extracted-tests datasheets block ties update-views mu ring-slice signoff pending clean
 
 all: signoff
 
@@ -26,7 +26,8 @@ $(VENV)/ready: requirements.txt
 	  && $(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt \
 	  && touch $@)
 
-unit: $(VENV)/ready
+# tests/test_ties.py reads the GDS of TAP and INV_X1
+unit: views
 	$(call timed,unit,$(PY) -m pytest -q)
 
 views: $(VENV)/ready
@@ -63,6 +64,10 @@ block: views liberty
 	  $(PY) block/stream.py build/block/6_final.def build/block/6_final.gds \
 	    --cells $(CELLS) --picture build/block/6_final.png)
 
+# every portion of N+ Activ within 20 um of a ptap, which the kit's LU.b does not ask
+ties: block
+	$(call timed,ties,$(PY) -m hitox.ties build/block/6_final.gds)
+
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
 
@@ -87,7 +92,7 @@ pending:
 	@echo "signoff/pending, every item not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: unit extracted-tests ring-slice datasheets signoff pending
+test: unit extracted-tests ties ring-slice datasheets signoff pending
 
 clean:
 	rm -rf build

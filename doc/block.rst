@@ -80,4 +80,8 @@ The figures below come from ``make block`` and ``signoff run signoff/hitox33.tom
 Latch-up
 --------
 
-Sign-off's routed check runs the kit's DRC deck on the block's GDS and, in a second run, the kit's maximal deck with its latch-up rules. That run's log (build/signoff/hitox33/routed/extra.log) lists LU.a, LU.c, LU.c1, LU.d and LU.d1, each with 0 errors. LU.a is the distance from P+ Activ in NWell to an ntap, so sign-off judges it. The kit's deck has no LU.b, the distance from N+ Activ in the substrate to a ptap, so that rule ran on neither cells nor block.
+Sign-off's routed check runs the kit's KLayout deck on the block's GDS twice. The main run's log (build/signoff/hitox33/routed/front.log) shows the 7.2 Latch-up table executing LU.b, and the run of the kit's maximal deck (extra.log) lists LU.a, LU.c, LU.c1, LU.d and LU.d1. All report 0 errors, so both LU.a and LU.b ran on the block.
+
+LU.a grows every ntap by 20 um inside its NWell and flags any P+ Activ left outside, which judges every portion as the rule asks. The kit's LU.b flags only N+ Activ that no ptap grown by 20 um touches, so an N+ strip whose near end lies in reach passes whatever its far end. ``make ties`` therefore runs the project's own check on build/block/6_final.gds: ``python -m hitox.ties`` measures the greatest straight distance from any point of N+ Activ outside NWell to the nearest ptap and fails beyond 20 um. On the block it reports 13.46 um, at (20.16, 19.78), an nMOS drain in the top row. The item stays on the pending list as plan:tool:lu_b, with hitox.ties standing in.
+
+The check is tested (tests/test_ties.py) with devices 19.9, 20.0 and 20.1 um from their ptap in x and in y, diagonal offsets of 14 and 15 um, a strip that reaches 19 or 21 um, a device midway between two ties, the worst of two devices in both orders, a layout with no ptap, a row of TAP and nine INV_X1 with and without its TAP, and missing, garbled and ambiguous files, which fail with exit code 2.

@@ -17,6 +17,16 @@ The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) a
 
 `python -m hitox.euler "A*B + C*D + E" --mode chapter` builds the pull-down and pull-up networks of Y = !F and prints the least number of diffusion breaks over every gate order, every order that reaches it and a stick diagram of the best. doc/ordering.rst describes the method, the options and the results for AOI21, AOI22 and AOI221.
 
+## Tie distance
+
+`python -m hitox.ties GDS [--top CELL]` measures, for every point of N+ Activ outside NWell, the straight distance to the nearest ptap, and fails beyond the 20 um of LU.b in the SG13G2 layout rules. The kit's own LU.b, which sign-off runs, flags only an N+ shape that no grown ptap touches, so `make ties` runs this check on the routed block. N+ Activ is Activ outside pSD, and a ptap is Activ under pSD outside NWell, as in the kit's deck. It prints the greatest distance and where it lies, then `ties: PASS` or `ties: FAIL`. The figure is found to within 1 nm, and a diagonal offset counts its full Euclidean length. `--limit` moves the limit for tests.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every point lies within the limit of a ptap |
+| 1 | a point lies beyond the limit, or N+ Activ has no ptap in the layout |
+| 2 | the file is missing or unreadable, the top cell is missing or ambiguous, or the layout has no Activ |
+
 ## Characterisation
 
 `make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions and the results.
@@ -32,7 +42,7 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu, routes the block and runs `signoff run signoff/hitox33.toml` |
-| `make test` | runs the unit tests and then everything CI runs: views, characterisation and the tests that read its output, the guarded-ring slice through the kit's DRC deck, the datasheets, sign-off, and prints signoff/pending |
+| `make test` | builds the views, which some unit tests read, runs the unit tests and then everything CI runs: characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, sign-off, and prints signoff/pending |
 
 After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
 
