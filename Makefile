@@ -3,7 +3,7 @@ UV_VERSION := 0.13.15
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := INV_X1 TAP TIEL FILL1
+CELLS := INV_X1 TAP TIEL FILL1 AOI221_X1
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 export PDK_ROOT ?= /opt/pdk

@@ -6,7 +6,8 @@ module hitox33_demo (
   output enable_buffered,
   output [3:0] select_n,
   output spare_low,
-  output spare_high
+  output spare_high,
+  output vote_n
 );
   wire enable_copy_n;
   wire tie_low;
@@ -21,6 +22,9 @@ module hitox33_demo (
   INV_X1 u_select1 (.A(select[1]), .Y(select_n[1]));
   INV_X1 u_select2 (.A(select[2]), .Y(select_n[2]));
   INV_X1 u_select3 (.A(select[3]), .Y(select_n[3]));
+
+  // vote: low when both halves of either select pair or the enable agree
+  AOI221_X1 u_vote (.A(select[0]), .B(select[1]), .C(select[2]), .D(select[3]), .E(enable), .Y(vote_n));
 
   // spare levels from tie cells
   TIEL u_tie (.Y(tie_low));

@@ -56,7 +56,7 @@ Physical-only cells (TAP, FILL1) appear with their area only.
 Runs
 ----
 
-For each cell and corner, one ngspice process computes every input vector's operating point, and one process for each arc (a pin and a side state) sweeps the whole 7 by 7 grid. Each grid point is one transient in which the pin rises and then falls, so both output edges come from one run. Between points the process changes the slew, load and edge times with ``alterparam`` and ``reset``. The step limit is 5 ps, which moved no delay or slew by more than 0.4% against a 2 ps run of INV_X1. Each edge has a window of the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end of the window. A pool of worker processes, one a core (``--jobs``), runs the processes, and every ngspice run has one thread.
+For each cell and corner, one ngspice process computes every input vector's operating point, and one process for each arc (a pin and a side state) sweeps the whole 7 by 7 grid. Each grid point is one transient in which the pin rises and then falls, so both output edges come from one run. Between points the process changes the slew, load and edge times with ``alterparam`` and ``reset``. The step limit of each transient is a twentieth of the input ramp in whole picoseconds, from 2 to 20 ps, and 1 fs. Against a uniform 5 ps limit, which itself stayed within 0.4% of a 2 ps run of INV_X1, it moved no delay of AOI221_X1 by more than 0.2% and no slew by more than 1.3%, and cut the characterisation time by a sixth. A flat stretch that ends on a breakpoint or on the stop time after a whole number of steps can end in a last step of a few ulps, which ngspice reports as 'Timestep too small'. The extra femtosecond keeps the steps off the deck's whole-picosecond times, and a window end that still lies on a whole number of steps is moved on by 1 ps (design-review row C1). Each edge has a window of the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end of the window. A pool of worker processes, one a core (``--jobs``), runs the processes, and every ngspice run has one thread.
 
 A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', every measurement succeeds, and each transient's last time point equals its stop time. Anything else stops the characteriser with the run folder named. The leakage run also checks that the output in every vector is the value the cell's function gives.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, and row O1 by the ordering tool.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table follows every fault that was found in the plan before or while it was
      - gmin and abstol of 1e-18 in the [spice] section reach every sign-off simulation, so transients abort with 'Timestep too small' and most leakage vectors fall back to a transient operating point far too high.
      - high
      - signoff/hitox33.toml has no [spice] section. Leakage is taken from DC operating points at default tolerances.
-     - tests/test_char.py (INV_X1's leakage states are equal to 0.1% at the default tolerances and at an abstol and gmin of 1e-18 in DC) and tests/test_char_built.py (INV_X1's whole grid at tt runs under the configuration's exact [spice] section, which is empty). The AOI221 arc under that section comes with AOI221_X1 (plan:review:spice_section_arc).
+     - tests/test_char.py (INV_X1's leakage states are equal to 0.1% at the default tolerances and at an abstol and gmin of 1e-18 in DC) and tests/test_char_built.py (INV_X1's whole grid at tt runs under the configuration's exact [spice] section, which is empty). tests/test_char_built.py also runs AOI221_X1's A arc with B high over the whole grid at tt under that section.
    * - 2
      - An aborted transient leaves one time point at 3.3 V, which reads as 'no upset', so the critical-charge bisection climbs to the top of its range.
      - high
@@ -36,7 +36,7 @@ This table follows every fault that was found in the plan before or while it was
      - In the free mode AOI221 has no break with E in the middle of the pull-up chain, so AOI221_X1 would lose its break and the split would be credited with the move's gain.
      - medium
      - The ordering mode is an explicit input of every recipe.
-     - tests/test_euler.py: the chapter's mode keeps one break for AOI221 in every order, split or not, unfolded, folded by two and with the plan's folding of AOI221_X1 (test_planned_aoi221_x1_folding_has_exactly_one_break), while the free mode has none. The test that reads exactly one break from the drawn AOI221_X1 comes with that cell (plan:review:one_break).
+     - tests/test_euler.py: the chapter's mode keeps one break for AOI221 in every order, split or not, unfolded, folded by two and with the plan's folding of AOI221_X1 (test_planned_aoi221_x1_folding_has_exactly_one_break), while the free mode has none. tests/test_aoi221.py reads the drawn AOI221_X1 and finds exactly one break, at the boundary between its fourth and fifth columns where the tool puts it, and ``MODE = "chapter"`` stands in the recipe.
    * - 6
      - The equal-delay pMOS width depends on the input edge, and the first frame had 0.01 um of margin in the p zone.
      - medium
@@ -72,3 +72,8 @@ This table follows every fault that was found in the plan before or while it was
      - medium
      - Not fixed yet. AOI221_SPLIT_X1's gain over a moved, unsplit E must be stated from its measurements (step 4, pending row plan:review:split_gain).
      - tests/test_euler.py (test_planned_folding_needs_no_split_in_the_free_mode) and doc/ordering.rst.
+   * - C1
+     - A characteriser transient whose flat stretch after a breakpoint ended on a whole number of step limits ended with a last step of a few ulps, which ngspice reports as 'Timestep too small'. The run checks failed such runs, so no figure was taken from one, but whether it happened depended on the unit load's last digits: the AOI221_X1 arc run under the [spice] section of the configuration, with the load taken from the Liberty, aborted where the characteriser's own run had not. On one deck, half of the stop times from 5.600 to 5.640 ns aborted with a 2 ps limit and none with 2.001 ps.
+     - medium
+     - The step limit is a twentieth of the ramp in whole picoseconds (2 to 20 ps) and 1 fs, and every window end is moved on by 1 ps while its stretch lies on a whole number of steps.
+     - tests/test_char.py (no window of the grid ends on a whole number of steps, for four unit loads) and tests/test_char_built.py (the AOI221_X1 arc under the [spice] section).

@@ -11,7 +11,7 @@ Library
 =================  ==============================================================
 Key                Value
 =================  ==============================================================
-cells              INV_X1, TAP, TIEL, FILL1
+cells              INV_X1, TAP, TIEL, FILL1, AOI221_X1
 layout             build/gds/{cell}.gds, written by ``python -m hitox.build``
 schematic          cdl/{cell}.cdl, written from each recipe's devices
 lef                lef/{cell}.lef and lef/hitox33_site.lef

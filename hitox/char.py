@@ -43,7 +43,9 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SLEW_DERATE = SLEW_HIGH - SLEW_LOW
 
 START = 0.1e-9
-STEP = "5p"
+# step limit of each transient: a twentieth of the input ramp, from 2 ps to 20 ps
+STEP_SHARE = 20
+STEP_LEAST, STEP_MOST = 2e-12, 20e-12
 # settling time of each edge, from an output resistance above any cell's
 SETTLE_OHMS = 25e3
 SETTLE_TAUS = 5
@@ -155,6 +157,31 @@ def instance(cell, nodes):
     return f"xdut {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}"
 
 
+def step_limit(slew):
+    """Step limit: whole picoseconds and 1 fs.
+
+    A flat stretch that ends on a breakpoint or the stop time after a whole number of steps can
+    end in a last step of a few ulps, which ngspice reports as 'Timestep too small'. The extra
+    femtosecond keeps the steps off the whole-picosecond times of the deck.
+    """
+    picoseconds = round(slew * 1e3 / STEP_SHARE)
+    return min(STEP_MOST, max(STEP_LEAST, picoseconds * 1e-12)) + 1e-15
+
+
+def on_step(length, step):
+    """Whether a stretch is within a thousandth of a whole number of steps."""
+    steps = length / step
+    return abs(steps - round(steps)) < 1e-3
+
+
+def window_end(start, length, step):
+    """End of a stretch in whole picoseconds, moved on by 1 ps while it lies on a whole number of steps."""
+    end = round(start + length, 12)
+    while on_step(end - start, step) or on_step(end, step):
+        end = round(end + 1e-12, 12)
+    return end
+
+
 def settle_time(load):
     return max(SETTLE_LEAST, SETTLE_TAUS * SETTLE_OHMS * load)
 
@@ -176,8 +203,9 @@ def grid(unit_load):
         settle = settle_time(load)
         # whole picoseconds, so the deck's times and the stop check agree exactly
         first = START
-        second = round(first + slew * 1e-9 + settle, 12)
-        stop = round(second + slew * 1e-9 + settle, 12)
+        step = step_limit(slew)
+        second = window_end(first + slew * 1e-9, settle, step)
+        stop = window_end(second + slew * 1e-9, settle, step)
         points.append(Point(slew, fanout, load, first, second, stop))
     return points
 
@@ -204,7 +232,7 @@ def arc_deck(cell, pin, side, corner, points, options=()):
         if index:
             lines += [f"alterparam slew={point.slew}n", f"alterparam load={point.load:.6g}",
                       f"alterparam second={point.second:.6g}", "reset"]
-        lines.append(f"tran {STEP} {point.stop:.6g}")
+        lines.append(f"tran {step_limit(point.slew) * 1e15:.0f}f {point.stop:.6g}")
         for edge, start, end in (("r", point.first, point.second), ("f", point.second, point.stop)):
             output_rises = rises_first if edge == "r" else not rises_first
             into, out_edge = ("rise", "rise") if output_rises else ("fall", "fall")

@@ -308,6 +308,50 @@ def timing_section(name, recipe, corners):
                     f"{shown(typical.path)} and {shown(slow.path)}.", ""]
 
 
+def stacks(function):
+    """Pairs of inputs in one pull-down series stack, the one nearer Y first, from the function's products."""
+    from hitox import network
+
+    body = function.strip()
+    if not (body.startswith("!(") and body.endswith(")")):
+        return []
+    tree = network.parse(body[2:-1].replace("&", "*").replace("|", "+"))
+    found = []
+
+    def walk(node):
+        if isinstance(node, network.And):
+            literals = [part.name for part in node.parts if isinstance(part, network.Literal)]
+            found.extend((literals[0], later) for later in literals[1:])
+        if not isinstance(node, network.Literal):
+            for part in node.parts:
+                walk(part)
+
+    walk(tree)
+    return found
+
+
+def latest_input_section(name, recipe, corners):
+    """Fall delays of the inputs of each stack against the latest-input rule, compared and never gated."""
+    pairs = stacks(recipe.FUNCTION or "")
+    if not pairs:
+        return []
+    typical = corners[0]
+    rows, _, _, _ = timing_rows(typical, name)
+    falls = {row[0].split(" to ")[0]: row[-2] for row in rows if not row[1]}
+    lines = section("Latest-input rule")
+    lines += ["In a series stack the input nearest Y should give the shorter fall delay when it switches last, "
+              "because the stack's inner node has already been discharged. The table sets the default arcs' "
+              f"fall delays at {typical.label} and the grid point above against that prediction. It is a "
+              "comparison, not a limit.", ""]
+    table_rows = []
+    for near, far in pairs:
+        if near not in falls or far not in falls:
+            raise ValueError(f"{typical.path}: {name} has no default arc for {near} or {far}")
+        agrees = "yes" if float(falls[near]) < float(falls[far]) else "no"
+        table_rows.append([f"{near} against {far}", falls[near], falls[far], f"{near} faster", agrees])
+    return lines + table(["Stack", "Near Y, fall (ps)", "Far, fall (ps)", "Prediction", "Agrees"], table_rows)
+
+
 def leakage_section(name, corners):
     typical, slow = corners
     states, total = leakage(typical, name)
@@ -364,6 +408,7 @@ def page(name, command, liberty, lef, gds, pictures):
     lines += pins_section(name, macro, corners)
     if corners:
         lines += timing_section(name, recipe, corners)
+        lines += latest_input_section(name, recipe, corners)
         lines += leakage_section(name, corners)
 
     sources = [["function", f"cells/{name}.py", "source, the cell recipe"],

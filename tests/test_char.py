@@ -104,13 +104,14 @@ def test_grid_spans_one_to_sixteen_loads_with_room_to_settle():
     assert {point.fanout for point in points} == {1, 2, 4, 6, 8, 12, 16}
     for point in points:
         assert point.second - point.first >= point.slew * 1e-9 + char.SETTLE_LEAST - 1e-15
-        assert point.stop - point.second == pytest.approx(point.second - point.first)
+        assert point.stop - point.second >= point.second - point.first - 1e-15
 
 
 # simulation
 
 def test_aborted_transient_fails_the_characteriser(monkeypatch, tmp_path):
-    monkeypatch.setattr(char, "STEP", "1p")
+    monkeypatch.setattr(char, "STEP_MOST", 1e-12)
+    monkeypatch.setattr(char, "STEP_LEAST", 1e-12)
     points = char.grid(2.734e-15)
     with pytest.raises(spice.SpiceError, match="Timestep too small|status"):
         arc(inverter(), [points[0]], tmp_path, TIGHT)
@@ -179,3 +180,25 @@ def test_bad_spice_section_fails(tmp_path, text, words):
     config.write_text(text)
     with pytest.raises(Exception, match=words):
         char.spice_section(config)
+
+
+def test_no_window_ends_on_a_whole_number_of_steps():
+    for unit in (2.7e-15, 2.734e-15, 2.73331e-15, 2.0e-15 + 1e-18):
+        for point in char.grid(unit):
+            step = char.step_limit(point.slew)
+            for start, end in ((point.first + point.slew * 1e-9, point.second),
+                               (point.second + point.slew * 1e-9, point.stop)):
+                assert abs(end * 1e12 - round(end * 1e12)) < 1e-6
+                assert not char.on_step(end - start, step) and not char.on_step(end, step)
+            assert point.stop >= point.second + point.slew * 1e-9 + char.settle_time(point.load) - 1e-12
+
+
+def test_window_end_moves_off_a_whole_number_of_steps():
+    step = 2e-12 + 1e-15
+    assert char.window_end(0.0, 2001e-12, step) == pytest.approx(2002e-12)
+    assert char.window_end(0.0, 2000e-12, step) == pytest.approx(2000e-12)
+
+
+@pytest.mark.parametrize("slew, step", [(0.025, 2), (0.05, 2), (0.1, 5), (0.2, 10), (0.4, 20), (1.6, 20)])
+def test_step_limit_follows_the_ramp_within_its_bounds(slew, step):
+    assert char.step_limit(slew) == pytest.approx(step * 1e-12 + 1e-15, abs=1e-20)

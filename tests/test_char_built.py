@@ -115,3 +115,17 @@ def test_wiring_sums_only_the_named_net():
     assert wiring(text, "A") == pytest.approx(3e-16)
     assert wiring(text, "VSS") == pytest.approx(4e-16)
     assert re.search("Cw", text)
+
+
+def test_one_aoi221_arc_under_the_exact_spice_section(tmp_path):
+    """A's arc with B high at tt, the side state whose output falls slowest, over the whole grid."""
+    options = char.spice_section(ROOT / "signoff" / "hitox33.toml")
+    cell = char.load_cell("AOI221_X1", EXTRACTED.parent)
+    unit = float(typical_inverter()["A"]["capacitance"]) * 1e-12
+    points = char.grid(unit)
+    side = {"B": 1, "C": 0, "D": 0, "E": 0}
+    task = char.Task("arc", cell, char.CORNERS["tt"], tmp_path, "A", side, points, options)
+    table = char.run_task(task)
+    assert len(table) == len(points)
+    nominal = char.nominal_index(points)
+    assert table[nominal]["fall"]["delay"] > table[nominal]["rise"]["delay"] > 0

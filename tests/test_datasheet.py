@@ -123,3 +123,13 @@ def test_nearest_grid_point(index, target, expected):
 def test_nearest_grid_point_needs_positive_values():
     with pytest.raises(ValueError, match="must be positive"):
         verilog.nearest([0, 0.1], 0.1)
+
+
+@pytest.mark.parametrize("function, pairs", [
+    ("!(A&B|C&D|E)", [("A", "B"), ("C", "D")]),
+    ("!(D&C|E)", [("D", "C")]),
+    ("!A", []),
+    ("0", []),
+])
+def test_series_stacks_name_the_input_nearest_y_first(function, pairs):
+    assert datasheet.stacks(function) == pairs

@@ -10,8 +10,9 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 | TAP | ntap under VDD, ptap under both VSS rails | drawn, CDL, LEF, Liberty (area), Verilog, datasheet |
 | TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Liberty at tt and ss, Verilog, datasheet |
 | FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Liberty (area), Verilog, datasheet |
+| AOI221_X1 | Y = !(A·B + C·D + E), single stage in the chapter's best order with one diffusion break (doc/cells.rst) | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
 
-The other cells of the plan (the four AOI221 variants, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
+The other cells of the plan (AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
 ## Ordering tool
 
