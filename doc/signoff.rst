@@ -17,6 +17,10 @@ schematic          cdl/{cell}.cdl, written from each recipe's devices
 lef                lef/{cell}.lef and lef/hitox33_site.lef
 verilog            verilog/hitox33.v
 tap                TAP
+routed             build/block/6_final.odb and build/block/6_final.gds, written
+                   by ``make block`` (doc/block.rst)
+corners' Liberty   lib/hitox33_tt_3p30V_25C.lib and lib/hitox33_ss_3p00V_125C.lib,
+                   the paths of the locked limits file
 =================  ==============================================================
 
 Benches and rows of the project
@@ -38,7 +42,7 @@ inv_skew             mu.drawn_skew_pct, -10 to       the same run (doc/mu.rst)
 Rebuilt views and faults
 ------------------------
 
-The rebuilt check compares cdl/*.cdl, lef/*.lef, verilog/hitox33.v and tech/mu.toml with the files that the same run rebuilt in build/. ``make update-views`` copies them over after a change.
+The rebuilt check compares cdl/*.cdl, lef/*.lef, lib/*.lib, verilog/hitox33.v and tech/mu.toml with the files that the same run rebuilt in build/, the Liberty figures within 1% or 0.5 ps. ``make update-views`` copies them over after a change.
 
 =================  ===========================================  =====================================
 Fault              Planted                                      Caught by
@@ -46,4 +50,12 @@ Fault              Planted                                      Caught by
 first_plan_well    tests/faults/first_plan_well.patch sets the  tests/test_template.py, which must
                    NWell half height back to 1.55 um            report a drain contact too close to
                                                                 the VDD rail
+swap_a_e           tests/faults/swap_a_e.patch swaps A and E    lvs: the subcircuit line's port order
+                   in the subcircuit line of                    differs from the LEF's pins
+                   cdl/AOI221_X1.cdl, the body unchanged
+cut_cd_node        tests/faults/cut_cd_node.patch leaves out    lvs: seven nMOS in the layout against
+                   the Metal1 strap that joins the inner node   five in the schematic, 13 nets against
+                   n2 of the C·D stack in the AOI221_X1 recipe  12
 =================  ===========================================  =====================================
+
+Each fault runs in a copy of the project. swap_a_e is caught by lvs alone, not only by the rebuilt check, and cut_cd_node is planted in the recipe and rebuilt with ``make views`` before the check.
