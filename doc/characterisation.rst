@@ -94,6 +94,8 @@ The figures below come from ``make liberty`` at the commit that added this page,
 
 INV_X1's pin A has 2.733 fF at tt and 2.642 fF at ss. Its leakage is 0.152 pW with A low and 0.523 pW with A high at tt, and 13.6 and 66.3 pW at ss. TIEL leaks 1.3e-5 pW at tt, because both of its devices are on with no voltage across them. With a ramp input the pull-down of INV_X1 is 35% slower than its pull-up at the nominal point, while the FO4 chain that sets mu (doc/mu.rst) has them within 6%: the chain's real input edges load the two devices differently from a ramp.
 
+AOI221_X1 has 21 arcs a corner: three side states for each of A to D and nine for E, each with its ``when``, and a default arc a pin that holds the slowest state at every grid point. Its leakage covers all 32 input vectors. Its figures at the nominal point are in doc/datasheets/AOI221_X1.rst, which also sets A against B and C against D for the latest-input rule.
+
 Sign-off's arcs check re-simulated one point of each table and found every delay and slew within 1% (for example the tt fall delay at 0.8 ns and 10.94 fF, 251.0 ps in the table and 250.8 ps in its own run), the pin capacitance within 0.2%, the leakage states within 0.1% and the rise plus fall energy within 0.5%.
 
 Second opinions

@@ -3,6 +3,30 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Run with AOI221_X1
+------------------
+
+The run was a clean clone of commit bf93bb8 (INV_X1, TAP, TIEL, FILL1 and AOI221_X1, Liberty at both corners, the routed block with its tie check, datasheets). It ended with exit status 0 and SIGNOFF OPEN.
+
+===========================  ===============================================  =========
+Step                         Command (a Makefile target)                      Wall time
+===========================  ===============================================  =========
+environment                  ``make .venv/ready``                             23 s
+views                        ``make views``: GDS, CDL and LEF of 5 cells      19 s
+unit tests                   ``make unit``                                    80 s
+characterisation             ``make liberty``                                 769 s
+block                        ``make block``: OpenROAD and the stream          5 s
+tests of build/              ``make extracted-tests`` (9 tests)               41 s
+tie distance                 ``make ties``                                    1 s
+guarded-ring slice           ``make ring-slice``                              114 s
+datasheets                   ``make datasheets``: 5 pages and pictures        9 s
+mu                           ``make mu``                                      25 s
+sign-off                     ``make signoff``                                 144 s
+sum of the steps                                                              1230 s
+===========================  ===============================================  =========
+
+AOI221_X1 has 21 arcs a corner, so its characterisation is 2,058 transients, against INV_X1's 98, which took about 24 s in the run below. AOI221_X1 therefore took about 745 s on two cores, or 0.72 core-seconds a transient, 3.6 times INV_X1's figure. In sign-off it added about 68 s, most of it in arcs (111 s against 34 s) and logic (98 s against 33 s), which simulate its 21 arcs and 32 vectors again.
+
 Run with the characteriser
 --------------------------
 
@@ -73,4 +97,6 @@ report                                          under 1 min             not buil
 sum                                             52 to 57 min (7 by 7)   6 min
 ==============================================  ======================  ==========================================
 
-The measured sum is far below the 45 minutes at which the plan must change before more cells are added. The characterisation figure gives the first measured projection. Each AOI221 variant has 21 arcs (three side states for each of A to D and nine for E), so the four variants need 84 arcs, or 8,232 transients at both corners. At 0.2 s each that is about 14 minutes on two cores. A cell of ten transistors simulates more slowly than INV_X1, and a factor of 1.5 gives about 21 minutes, the plan's figure. With this run's figures in place of the estimates that it measured, the whole library still comes to about 50 to 55 minutes on the 7 by 7 grid and 40 to 45 minutes on 5 by 5. The grid stays the first lever, and AOI221_X1's own run will replace the factor with a measured time.
+The run of 9e37eb5 took 6 minutes and the run of bf93bb8, with AOI221_X1, 20.5 minutes. The four AOI221 variants then need about 4 times 745 s, or 50 minutes, of characterisation on the 7 by 7 grid, and about 5 minutes more of sign-off. With the other steps of the run of bf93bb8 (about 7 minutes, the ring slice included) the estimate for the four variants is about 62 minutes, over the 60-minute limit and well over the 45 minutes at which the plan must change before more cells are added. AOI221_NAND_X1 and AOI221_HARD_X1 have more devices than AOI221_X1, so the figure is a lower bound, and the critical-charge benches (about 10 minutes in the plan) are not in it.
+
+The plan's first lever is the grid. On 5 by 5 the characterisation of the four variants falls to about 25 minutes and the estimate to about 37 minutes, or about 47 with the critical-charge benches, and the ring slice (2 minutes) goes once AOI221_HARD_X1 is drawn. The grid is therefore to be changed to 5 by 5 before the next variant is added. The step limit is the next lever: a uniform 20 ps limit with trtol = 1 halved the run time of one AOI221_X1 arc and moved its slews by up to 2.2%, against the 5% or 2 ps that sign-off's arcs check allows.
