@@ -359,7 +359,9 @@ def pool_map(tasks, jobs):
 def unit_load(cell, folder, options=()):
     """INV_X1's input charge over swing on the nominal ramp with its output unloaded, at tt."""
     corner = CORNERS["tt"]
-    point = Point(NOMINAL[0], 0, 1e-18, START, START + 2e-9, START + 4e-9)
+    slew, step = NOMINAL[0] * 1e-9, step_limit(NOMINAL[0])
+    second = window_end(START + slew, 2e-9 - slew, step)
+    point = Point(NOMINAL[0], 0, 1e-18, START, second, window_end(second + slew, 2e-9 - slew, step))
     pin = cell.inputs[0]
     task = Task("arc", cell, corner, Path(folder), pin, {}, [point], options)
     deck = arc_deck(cell, pin, {}, corner, [point], options)
