@@ -28,10 +28,6 @@ PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def _text(value):
-    return str(value).strip().strip('"')
-
-
 def figure(value, digits=4):
     """A value to the given significant digits, never in exponent form."""
     if value == 0:
@@ -98,11 +94,11 @@ def read_corner(name, path):
         value = library.get(attribute)
         if value is None:
             raise ValueError(f"{path}: no {attribute}")
-        units[attribute] = scale(_text(value), base, attribute, path)
+        units[attribute] = scale(verilog.unquoted(value), base, attribute, path)
     load_unit = library.get("capacitive_load_unit")
     if not isinstance(load_unit, list) or len(load_unit) != 2:
         raise ValueError(f"{path}: no capacitive_load_unit of the form (1,pf)")
-    capacitance = float(load_unit[0]) * scale(f"1{_text(load_unit[1])}", "f", "capacitive_load_unit", path)
+    capacitance = float(load_unit[0]) * scale(f"1{verilog.unquoted(load_unit[1])}", "f", "capacitive_load_unit", path)
     conditions = {}
     for attribute in ("nom_voltage", "nom_temperature"):
         if library.get(attribute) is None:
@@ -113,7 +109,7 @@ def read_corner(name, path):
 
 
 def liberty_pins(corner, name):
-    return {_text(pin.args[0]): pin for pin in corner.cell(name).get_groups("pin")}
+    return {verilog.unquoted(pin.args[0]): pin for pin in corner.cell(name).get_groups("pin")}
 
 
 def at_point(table, slew, load):
@@ -131,7 +127,7 @@ def timing_rows(corner, name):
     rows, points, shapes = [], set(), set()
     for output, pin in liberty_pins(corner, name).items():
         for timing in pin.get_groups("timing"):
-            related = _text(timing.get("related_pin"))
+            related = verilog.unquoted(timing.get("related_pin"))
             values = []
             for table_name in TIMING_TABLES:
                 tables = timing.get_groups(table_name)
@@ -142,8 +138,8 @@ def timing_rows(corner, name):
                 points.add((slew_point, load_point))
                 shapes.add(tables[0].get_array("values").shape)
             when = timing.get("when")
-            sense = _text(timing.get("timing_sense") or "").replace("_", " ")
-            rows.append([f"{related} to {output}", f"``{_text(when)}``" if when is not None else "", sense, *values])
+            sense = verilog.unquoted(timing.get("timing_sense") or "").replace("_", " ")
+            rows.append([f"{related} to {output}", f"``{verilog.unquoted(when)}``" if when is not None else "", sense, *values])
     if len(points) > 1:
         raise ValueError(f"{corner.path}: the tables of {name} lie on different grids, so no single grid point "
                          "can be stated")
@@ -162,7 +158,7 @@ def leakage(corner, name):
         when, value = group.get("when"), group.get("value")
         if value is None:
             raise ValueError(f"{corner.path}: a leakage_power group of {name} has no value")
-        states[f"``{_text(when)}``" if when is not None else "any"] = float(value) * corner.power / 1e-12
+        states[f"``{verilog.unquoted(when)}``" if when is not None else "any"] = float(value) * corner.power / 1e-12
     total = cell.get("cell_leakage_power")
     if total is None:
         raise ValueError(f"{corner.path}: {name} has no cell_leakage_power")
@@ -254,7 +250,7 @@ def check_liberty(name, recipe, area, corners):
         liberty_area = corner.cell(name).get("area")
         if liberty_area is None or abs(float(liberty_area) - area) > 1e-4:
             raise ValueError(f"{corner.path}: area of {name} is {liberty_area}, the LEF gives {area:g} um²")
-        functions = [_text(pin.get("function")) for pin in liberty_pins(corner, name).values()
+        functions = [verilog.unquoted(pin.get("function")) for pin in liberty_pins(corner, name).values()
                      if pin.get("function") is not None]
         if functions != [liberty_function(recipe.FUNCTION)]:
             raise ValueError(f"{corner.path}: function of {name} is {functions}, its recipe says {recipe.FUNCTION}")
@@ -268,8 +264,8 @@ def pins_section(name, macro, corners):
             found = liberty_pins(corner, name).get(pin)
             if found is None and use == "signal":
                 raise ValueError(f"{corner.path}: {name} has no pin {pin}")
-            if found is not None and _text(found.get("direction")) != direction:
-                raise ValueError(f"{corner.path}: pin {pin} of {name} is {_text(found.get('direction'))}, "
+            if found is not None and verilog.unquoted(found.get("direction")) != direction:
+                raise ValueError(f"{corner.path}: pin {pin} of {name} is {verilog.unquoted(found.get('direction'))}, "
                                  f"the LEF says {direction}")
             value = found.get("capacitance") if found is not None else None
             row.append(figure(float(value) * corner.capacitance / 1e-15) if value is not None else "")

@@ -30,7 +30,7 @@ def expression(function):
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
-def _text(value):
+def unquoted(value):
     return str(value).strip().strip('"')
 
 
@@ -52,14 +52,14 @@ def read_liberty(path):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise ValueError(f"{path}: cannot read the Liberty file ({error})") from None
-    return library, {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    return library, {unquoted(cell.args[0]): cell for cell in library.get_groups("cell")}
 
 
 def nominal_load(cells, path):
     """NOMINAL_FANOUT inputs of INV_X1, in the Liberty's capacitance unit."""
     if UNIT_CELL not in cells:
         raise ValueError(f"{path}: no {UNIT_CELL}, whose input is the unit load")
-    unit_pin = [pin for pin in cells[UNIT_CELL].get_groups("pin") if _text(pin.args[0]) == UNIT_PIN]
+    unit_pin = [pin for pin in cells[UNIT_CELL].get_groups("pin") if unquoted(pin.args[0]) == UNIT_PIN]
     if not unit_pin or unit_pin[0].get("capacitance") is None:
         raise ValueError(f"{path}: {UNIT_CELL} pin {UNIT_PIN} has no capacitance")
     return NOMINAL_FANOUT * float(unit_pin[0]["capacitance"])
@@ -91,8 +91,8 @@ def specify_delays(path):
                     row, column = nominal_point(table, load)
                     values.append(float(table.get_array("values")[row][column]))
                 condition = timing.get("when")
-                arcs.append((_text(timing["related_pin"]), _text(pin.args[0]),
-                             _text(condition) if condition is not None else None, *values))
+                arcs.append((unquoted(timing["related_pin"]), unquoted(pin.args[0]),
+                             unquoted(condition) if condition is not None else None, *values))
         delays[name] = arcs
     return delays
 
