@@ -31,6 +31,9 @@ The block hitox33_demo (``block/hitox33_demo.v``) is a structural netlist of the
    * - spare_high
      - output
      - 1, a TIEL through an INV_X1
+   * - vote_n
+     - output
+     - !(select[0]·select[1] + select[2]·select[3] + enable), from an AOI221_X1
 
 Flow
 ----
@@ -49,7 +52,7 @@ No step draws random numbers (``place_pins`` runs without ``-random``), so the b
 Results
 -------
 
-The figures below come from ``make block`` and ``signoff run signoff/hitox33.toml`` at the commit that added this page.
+The figures below come from ``make block``, ``make ties`` and ``signoff run signoff/hitox33.toml --only routed`` on the sources of commit 31f71bc, where the block holds AOI221_X1.
 
 .. list-table::
    :header-rows: 1
@@ -64,15 +67,15 @@ The figures below come from ``make block`` and ``signoff run signoff/hitox33.tom
    * - Rows
      - three double rows of 64 hitox33_site each, at y = 3.78, 11.34 and 18.90 um, the middle one flipped
    * - Instances
-     - 154: 8 INV_X1, 2 TIEL, 6 TAP and 138 FILL1
+     - 135: 8 INV_X1, 2 TIEL, 1 AOI221_X1, 6 TAP and 118 FILL1
    * - Taps
      - two a row, 28.8 um apart, so no device lies more than 14.4 um along the row from a TAP
    * - Wire length
-     - 290.1 um after detailed routing (249.9 um on Metal2, 40.3 um on Metal3)
+     - 370.5 um after detailed routing (275.4 um on Metal2, 95.0 um on Metal3)
    * - Detailed routing
      - 0 violations
    * - Sign-off, routed
-     - every row cell used as now drawn, LVS of 20 devices matches, the kit's KLayout DRC finds no violation
+     - every row cell used as now drawn, LVS of 30 devices matches, the kit's KLayout DRC finds no violation
 
 .. image:: ../build/block/6_final.png
    :alt: routed block hitox33_demo
@@ -82,6 +85,6 @@ Latch-up
 
 Sign-off's routed check runs the kit's KLayout deck on the block's GDS twice. The main run's log (build/signoff/hitox33/routed/front.log) shows the 7.2 Latch-up table executing LU.b, and the run of the kit's maximal deck (extra.log) lists LU.a, LU.c, LU.c1, LU.d and LU.d1. All report 0 errors, so both LU.a and LU.b ran on the block.
 
-LU.a grows every ntap by 20 um inside its NWell and flags any P+ Activ left outside, which judges every portion as the rule asks. The kit's LU.b flags only N+ Activ that no ptap grown by 20 um touches, so an N+ strip whose near end lies in reach passes whatever its far end. ``make ties`` therefore runs the project's own check on build/block/6_final.gds: ``python -m hitox.ties`` measures the greatest straight distance from any point of N+ Activ outside NWell to the nearest ptap and fails beyond 20 um. On the block it reports 13.46 um, at (20.16, 19.78), an nMOS drain in the top row. The item stays on the pending list as plan:tool:lu_b, with hitox.ties standing in.
+LU.a grows every ntap by 20 um inside its NWell and flags any P+ Activ left outside, which judges every portion as the rule asks. The kit's LU.b flags only N+ Activ that no ptap grown by 20 um touches, so an N+ strip whose near end lies in reach passes whatever its far end. ``make ties`` therefore runs the project's own check on build/block/6_final.gds: ``python -m hitox.ties`` measures the greatest straight distance from any point of N+ Activ outside NWell to the nearest ptap and fails beyond 20 um. On the block it reports 13.47 um, at (20.16, 17.84), an nMOS diffusion in the middle row. The item stays on the pending list as plan:tool:lu_b, with hitox.ties standing in.
 
 The check is tested (tests/test_ties.py) with devices 19.9, 20.0 and 20.1 um from their ptap in x and in y, diagonal offsets of 14 and 15 um, a strip that reaches 19 or 21 um, a device midway between two ties, the worst of two devices in both orders, a layout with no ptap, a row of TAP and nine INV_X1 with and without its TAP, and missing, garbled and ambiguous files, which fail with exit code 2.

@@ -70,7 +70,7 @@ Verilog specify delays
 Results
 -------
 
-The figures below come from ``make liberty`` at the commit that added this page, and sign-off's arcs check of the same files.
+The figures below come from the committed Liberty files, which ``make update-views`` last wrote for commit bf93bb8 (its CI run rebuilt them within the rebuilt check's tolerance), and from ``signoff run signoff/hitox33.toml --only arcs`` on those files at commit 31f71bc.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ INV_X1's pin A has 2.733 fF at tt and 2.642 fF at ss. Its leakage is 0.152 pW wi
 
 AOI221_X1 has 21 arcs a corner: three side states for each of A to D and nine for E, each with its ``when``, and a default arc a pin that holds the slowest state at every grid point. Its leakage covers all 32 input vectors. Its figures at the nominal point are in doc/datasheets/AOI221_X1.rst, which also sets A against B and C against D for the latest-input rule.
 
-Sign-off's arcs check re-simulated one point of each table and found every delay and slew within 1% (for example the tt fall delay at 0.8 ns and 10.94 fF, 251.0 ps in the table and 250.8 ps in its own run), the pin capacitance within 0.2%, the leakage states within 0.1% and the rise plus fall energy within 0.5%.
+Sign-off's arcs check re-simulated one point of each table and found every delay and slew within 1% (for example INV_X1's tt fall delay at 0.8 ns and 10.94 fF, 250.9 ps in the table and 250.8 ps in its own run), INV_X1's pin capacitance within 0.2%, its leakage states within 0.1% and its rise plus fall energy within 0.7%. All 245 items passed, AOI221_X1's 21 arcs at both corners among them.
 
 Second opinions
 ---------------

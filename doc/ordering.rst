@@ -93,7 +93,7 @@ For example, the folding of AOI221_X1 in the plan (every pull-up in two fingers,
 Results
 -------
 
-Every figure below was printed by ``python -m hitox.euler`` with the expression and options of its row, at the commit that added this page. "Orders" counts the orders that reach the least, and "First order" is the best ranked of them. "Plan folding" is ``--fold 2 --fingers n:E=1`` for AOI221 and ``--fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1`` for the split AOI221, which is AOI221_SPLIT_X1's folding in the plan.
+Every figure below was printed by ``python -m hitox.euler`` with the expression and options of its row, at commit 4ab9d03. "Orders" counts the orders that reach the least, and "First order" is the best ranked of them. "Plan folding" is ``--fold 2 --fingers n:E=1`` for AOI221 and ``--fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1`` for the split AOI221, which is AOI221_SPLIT_X1's folding in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -243,4 +243,4 @@ Tests
 Search time
 -----------
 
-The search is single-threaded for one network pair. On the folded ten-column AOI221 with the plan's folding, on an eight-core machine at 2.0 GHz, the chapter's mode took 1.2 s and the free mode 17.4 s with ``--jobs 1``, 9.3 s with ``--jobs 2`` and 3.5 s with eight jobs. The unfolded AOI221 takes 1.3 s in the free mode. These were single runs of the command at the commit that added this page, and they include about 0.5 s of Python start-up. They are a benchmark, and no test depends on them.
+The search is single-threaded for one network pair. On the folded ten-column AOI221 with the plan's folding, on an eight-core machine at 2.0 GHz, the chapter's mode took 1.2 s and the free mode 17.4 s with ``--jobs 1``, 9.3 s with ``--jobs 2`` and 3.5 s with eight jobs. The unfolded AOI221 takes 1.3 s in the free mode. These were single runs of the command at commit 4ab9d03, and they include about 0.5 s of Python start-up. They are a benchmark, and no test depends on them.
