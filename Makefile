@@ -3,7 +3,7 @@ UV_VERSION := 0.13.15
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := INV_X1 TAP TIEL FILL1 AOI221_X1
+CELLS := INV_X1 TAP TIEL FILL1 AOI221_X1 AOI221_SPLIT_X1
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty extracted-tests datasheets block ties update-views mu ring-slice signoff pending clean
+.PHONY: all test unit views liberty extracted-tests datasheets block ties update-views mu ring-slice study signoff pending clean
 
 all: signoff
 
@@ -68,11 +68,17 @@ block: views liberty
 ties: block
 	$(call timed,ties,$(PY) -m hitox.ties build/block/6_final.gds)
 
+# E moved whole, derived from AOI221_SPLIT_X1's netlist, against both cells' committed Liberty
+study: liberty
+	$(call timed,study,$(PY) -m hitox.study gain --netlists build/extracted --liberty build/lib --dir build/study \
+	  --jobs $(JOBS) --out build/study/split_gain.rst)
+
 mu: $(VENV)/ready
 	$(call timed,mu,$(PY) -m hitox.mu --dir build/mu --out build/mu/mu.toml)
 
-update-views: views mu liberty
+update-views: views mu liberty study
 	cp build/lib/*.lib lib/
+	cp build/study/split_gain.rst doc/split_gain.rst
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
 	cp build/verilog/hitox33.v verilog/
@@ -85,7 +91,7 @@ ring-slice: $(VENV)/ready
 	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
 	$(call timed,ring_slice,$(PY) -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir build/drc/ring_slice --parts $(JOBS))
 
-signoff: views mu liberty block
+signoff: views mu liberty block study
 	$(call timed,signoff,signoff run signoff/hitox33.toml)
 
 pending:

@@ -7,7 +7,8 @@ module hitox33_demo (
   output [3:0] select_n,
   output spare_low,
   output spare_high,
-  output vote_n
+  output vote_n,
+  output vote_cross_n
 );
   wire enable_copy_n;
   wire tie_low;
@@ -25,6 +26,10 @@ module hitox33_demo (
 
   // vote: low when both halves of either select pair or the enable agree
   AOI221_X1 u_vote (.A(select[0]), .B(select[1]), .C(select[2]), .D(select[3]), .E(enable), .Y(vote_n));
+
+  // vote across the pairs, from the cell with E split
+  AOI221_SPLIT_X1 u_vote_cross (.A(select[0]), .B(select[2]), .C(select[1]), .D(select[3]), .E(enable),
+                                .Y(vote_cross_n));
 
   // spare levels from tie cells
   TIEL u_tie (.Y(tie_low));

@@ -1,7 +1,6 @@
-import math
-
 from hitox import euler, network
-from hitox.layout import Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column
+from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
+                          nearest_track, needed_width, nodes, spacing, strap, strip_nets, track_above)
 from hitox.schematic import Device
 from hitox.template import snap
 
@@ -55,78 +54,6 @@ def devices(frame):
 
 def arrangement():
     return euler.search(EXPRESSION, MODE, fold=FOLD, fingers=FINGERS).best
-
-
-def islands(columns, kind):
-    """Runs of neighbouring columns whose fingers in one strip share their diffusion node."""
-    runs, last = [], None
-    for index, column in enumerate(columns):
-        finger = getattr(column, kind)
-        if finger is None:
-            last = None
-            continue
-        if last is not None and last == finger[1]:
-            runs[-1].append(index)
-        else:
-            runs.append([index])
-        last = finger[2]
-    return runs
-
-
-def strip_nets(columns, kind):
-    words = []
-    for run in islands(columns, kind):
-        fingers = [getattr(columns[index], kind) for index in run]
-        words.append(" ".join([fingers[0][1]] + [finger[2] for finger in fingers]))
-    return " | ".join(words)
-
-
-def nodes(columns, centres, kind, offset):
-    """x of every diffusion node of a strip, by net, left to right."""
-    found = {}
-    for column, x in zip(columns, centres):
-        finger = getattr(column, kind)
-        if finger is None:
-            continue
-        for net, node in ((finger[1], x - offset), (finger[2], x + offset)):
-            node = snap(node)
-            if node not in found.setdefault(net, []):
-                found[net].append(node)
-    return found
-
-
-def spacing(frame, columns):
-    """Contact offset from a gate's centre, Activ end past a contact's centre, and the step to each next
-    column, widened where a strip is broken."""
-    rule = frame.rule
-    offset = snap(frame.devices["length_n"] / 2 + rule("cnt_f") + rule("cnt_a") / 2)
-    end = snap(rule("cnt_a") / 2 + rule("cnt_c"))
-    starts = {run[0] for kind in ("n", "p") for run in islands(columns, kind)[1:]}
-    widened = snap(2 * (offset + end) + rule("act_b"))
-    return offset, end, [widened if index in starts else 2 * offset for index in range(1, len(columns))]
-
-
-def needed_width(frame, columns):
-    """Width of the columns and their Activ, with half of Act.b to each side of the cell."""
-    offset, end, steps = spacing(frame, columns)
-    return snap(2 * (offset + end) + sum(steps) + frame.rule("act_b"))
-
-
-def strap(cell, xs, y0, y1):
-    half = cell.frame.rule("cnt_a") / 2
-    return cell.rect("Metal1", min(xs) - half, y0, max(xs) + half, y1)
-
-
-def nearest_track(frame, y):
-    pitch, offset = frame.tracks["metal1_pitch"], frame.tracks["metal1_offset"]
-    return snap(offset + round((y - offset) / pitch) * pitch)
-
-
-def track_above(frame, low):
-    """Lowest Metal1 track whose Via1 landing starts at or above low."""
-    pitch, offset = frame.tracks["metal1_pitch"], frame.tracks["metal1_offset"]
-    half = frame.rule("v1_a") / 2 + frame.rule("v1_c")
-    return snap(offset + math.ceil((low + half - offset) / pitch - 1e-9) * pitch)
 
 
 def draw(frame):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), and rows R3.3 and R3.4 from a third review of the plan.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), and rows R3.2, R3.3 and R3.4 from a third review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ This table follows every fault that was found in the plan before or while it was
    * - O1
      - The plan holds that in the folded AOI221 an unsplit E in the middle of the pull-up chain leaves a pull-down column empty in mid-row, so that only the split removes the break. In the free mode the search finds A, B, B, A, E, D, C, C, D, E with no break, because one of E's two pull-up fingers can close the p strip at the row's end, where the E column without a pull-down finger stands.
      - medium
-     - Not fixed yet. AOI221_SPLIT_X1's gain over a moved, unsplit E must be stated from its measurements (step 4, pending row plan:review:split_gain).
-     - tests/test_euler.py (test_planned_folding_needs_no_split_in_the_free_mode) and doc/ordering.rst.
+     - Moving E to the middle of the pull-up chain removes the break, and the split removes none by itself. AOI221_SPLIT_X1 is built as step 4 asks, and what its second pull-down finger adds is measured against the derived point with E moved and whole (row R3.2).
+     - The break table of doc/ordering.rst (eight counts, E whole and split, unfolded and with the cells' folding, in both modes), held by test_break_table of tests/test_euler.py. tests/test_aoi221_split.py finds no break in either strip of the drawn AOI221_SPLIT_X1.
    * - C1
      - A characteriser transient whose flat stretch after a breakpoint ended on a whole number of step limits ended with a last step of a few ulps, which ngspice reports as 'Timestep too small'. The run checks failed such runs, so no figure was taken from one, but whether it happened depended on the unit load's last digits. The stop times of the original finding name no run, and the deck of commit 694ef3e did not abort at any of 41 stop times from 5.600 to 5.640 ns with a limit of exactly 2 ps (doc/characterisation.rst).
      - medium
@@ -97,3 +97,8 @@ This table follows every fault that was found in the plan before or while it was
      - medium
      - Every measured edge starts from the DC operating point of its pre-edge vector, one transient an edge.
      - tests/test_char.py (the inner nodes at the first time point equal the operating point) and tests/test_char_built.py (B to Y rise with A high at tt and ss and A to Y rise with B high at tt within 0.5% of an own deck started the same way, and at least 1% slower than after a 10 ns hold).
+   * - R3.2
+     - Comparing only AOI221_X1 and AOI221_SPLIT_X1 credits the move of E to the split. With E in the middle, E's fall delay grows because C‖D keep p2 and its pull-up diffusions on Y, while the second pull-down finger shortens it, so the two effects pull in opposite directions.
+     - high
+     - A third point, E moved and whole, is derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's two pull-down halves. The move is read as that point against AOI221_X1 and the split as AOI221_SPLIT_X1 against that point.
+     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 205.0 to 354.0 ps and the split shortens it to 182.3 ps. The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).

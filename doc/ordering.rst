@@ -233,7 +233,36 @@ Beyond the chapter
 
 The chapter's remedies for the AOI221 break are to accept it, to split a transistor or to rewrite the expression. The free mode shows that moving E to the middle of the pull-up chain (VDD, A‖B, E, C‖D, Y) removes the break by itself, with the order A, B, E, C, D. Splitting E adds nothing once E is moved: of the 24 network pairs of the split AOI221, every pair with E at either end of the pull-up chain keeps one break and every pair with E in the middle has none, as ``test_split_alone_leaves_one_break_with_e_at_either_end`` of ``tests/test_euler.py`` checks for each pair. The order A, B, E1, C, D, E2 is among those with none (``python -m hitox.euler "A*B + C*D + E" --mode free --split E --order "A B E1 C D E2"`` at commit 11714f3). Folding by two keeps every count.
 
-The plan's folding of AOI221_X1 goes further than the plan expected. The plan holds that an unsplit E in the middle of the folded pull-up chain leaves a column with no pull-down finger in mid-row, so that only the split removes the break. The search finds the order A, B, B, A, E, D, C, C, D, E with no break: E's two pull-up fingers both join p1 and p2, so one of them can close the p strip at the row's end, and the E column without a pull-down finger stands at that end. The split therefore removes no break in the folded cell either, and AOI221_SPLIT_X1's gain over a moved, unsplit E has to be stated from its measurements. This stands on the pending list as plan:review:split_gain until step 4 restates it.
+The plan's folding of AOI221_X1 goes further than the plan expected. The plan held that an unsplit E in the middle of the folded pull-up chain leaves a column with no pull-down finger in mid-row, so that only the split removes the break. The search finds the order A, B, B, A, E, D, C, C, D, E with no break: E's two pull-up fingers both join p1 and p2, so one of them can close the p strip at the row's end, and the E column without a pull-down finger stands at that end.
+
+The table gives the least break count of AOI221 in both modes, with E whole and split, on the unfolded networks and with the cells' folding. The chapter's mode keeps E at the output end of the pull-up chain, and the free mode's first order puts E in the middle. The counts differ only by mode, so moving E removes the break and the split removes none by itself, unfolded or folded. What AOI221_SPLIT_X1 adds over a moved, whole E is its second pull-down finger, whose effect doc/cells.rst gives from measurements.
+
+======  ========  ==========  ======  ======================  ======
+E       Folding   Mode        Breaks  First order             Orders
+======  ========  ==========  ======  ======================  ======
+whole   none      chapter     1       A B D C E               36
+whole   none      free        0       A B E C D               8
+whole   cells'    chapter     1       A A B B C D D C E E     386
+whole   cells'    free        0       A B B A E D C C D E     16
+split   none      chapter     1       A C D B E1 E2           88
+split   none      free        0       A E1 D C E2 B           48
+split   cells'    chapter     1       A A B B C C D E1 E2 D   752
+split   cells'    free        0       A A B E1 C D D C E2 B   80
+======  ========  ==========  ======  ======================  ======
+
+Each row was printed by ``python -m hitox.euler "A*B + C*D + E" --mode MODE --jobs 2`` with the options of its E and folding, on the sources of commit 837d9fd:
+
+==============  ==========================================================================================
+E and folding   Options
+==============  ==========================================================================================
+whole, none     none
+whole, cells'   ``--fold 2 --fingers n:E=1`` (AOI221_X1)
+split, none     ``--split E``
+split, cells'   ``--split E --fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1``
+                (AOI221_SPLIT_X1)
+==============  ==========================================================================================
+
+``tests/test_euler.py`` holds the same eight counts as tests, and ``tests/test_aoi221_split.py`` checks that AOI221_SPLIT_X1's recipe takes the last row's first order.
 
 Tests
 -----

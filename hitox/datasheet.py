@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hitox import build
+from hitox import build, network, template
 from hitox.char import liberty_function
 from hitox.picture import render
 from hitox.views import verilog
@@ -346,6 +346,121 @@ def latest_input_section(name, recipe, corners):
     return lines + table(["Stack", "Near Y, fall (ps)", "Far, fall (ps)", "Prediction", "Agrees"], table_rows)
 
 
+def chain_places(pull_up):
+    """Place of each input pin's pull-up device, counted in devices from Y (1 = on Y).
+
+    Parallel devices share a place, so both halves of a split input give one place.
+    """
+    if pull_up.kind != "p":
+        raise ValueError(f"a {pull_up.kind} network is not a pull-up")
+    places, left = {}, list(pull_up)
+    node, place = network.OUTPUT, 0
+    while node != network.POWER:
+        group = [transistor for transistor in left if node in transistor.nodes]
+        if not group:
+            raise ValueError(f"the pull-up chain stops at {node} before reaching {network.POWER}")
+        ends = {lower if upper == node else upper for upper, lower in (transistor.nodes for transistor in group)}
+        if len(ends) != 1:
+            raise ValueError(f"the pull-up branches at {node} (to {' and '.join(sorted(ends))}), "
+                             "so it is not one series chain")
+        place += 1
+        for transistor in group:
+            if places.setdefault(transistor.pin, place) != place:
+                raise ValueError(f"pin {transistor.pin} has pull-up devices at places {places[transistor.pin]} "
+                                 f"and {place} from Y")
+        left = [transistor for transistor in left if transistor not in group]
+        node = ends.pop()
+    if left:
+        raise ValueError(f"pull-up devices {' '.join(transistor.name for transistor in left)} lie off the chain "
+                         f"from {network.OUTPUT} to {network.POWER}")
+    return places
+
+
+@functools.cache
+def pull_up_places(name):
+    # the free-mode search behind some recipes takes seconds, so each cell is walked once a process
+    return chain_places(build.recipe(name).networks(template.load())[1])
+
+
+def default_rises(corner, name):
+    """Rise delay of each input's arc without a when, as shown in the timing section, with its grid point."""
+    rows, point, _, _ = timing_rows(corner, name)
+    rises = {}
+    for row in rows:
+        if row[1]:
+            continue
+        pin = row[0].split(" to ")[0]
+        if pin in rises:
+            raise ValueError(f"{corner.path}: {name} has two arcs from {pin} without a when")
+        rises[pin] = row[3]
+    return rises, point
+
+
+def prediction(place, reference_place):
+    if place < reference_place:
+        return "faster"
+    if place > reference_place:
+        return "slower"
+    return "none"
+
+
+def agreement(predicted, rise, reference_rise):
+    if predicted == "none":
+        return "n/a"
+    if rise == reference_rise:
+        return "no"
+    return "yes" if (rise < reference_rise) == (predicted == "faster") else "no"
+
+
+def reference_section(name, recipe, corners):
+    """Rise delays against the reference cell's under the latest-input rule, compared and never gated."""
+    reference = getattr(recipe, "REFERENCE", None)
+    if reference is None:
+        return []
+    typical = corners[0]
+    if reference not in typical.cells:
+        raise ValueError(f"{typical.path}: no cell {reference}, which {name} names as its reference")
+    other = build.recipe(reference)
+    if other.FUNCTION != recipe.FUNCTION:
+        raise ValueError(f"{name} computes {recipe.FUNCTION} and its reference {reference} {other.FUNCTION}")
+    pins = [pin for pin, direction in recipe.PINS.items() if direction == "INPUT"]
+    reference_pins = [pin for pin, direction in other.PINS.items() if direction == "INPUT"]
+    for pin in pins:
+        if pin not in reference_pins:
+            raise ValueError(f"{reference}: no input {pin}, which {name} has")
+    for pin in reference_pins:
+        if pin not in pins:
+            raise ValueError(f"{name}: no input {pin}, which its reference {reference} has")
+
+    rises, point = default_rises(typical, name)
+    reference_rises, reference_point = default_rises(typical, reference)
+    if point != reference_point:
+        raise ValueError(f"{typical.path}: the tables of {name} and {reference} lie on different grids")
+    places, reference_places = pull_up_places(name), pull_up_places(reference)
+    rows = []
+    for pin in pins:
+        for cell, cell_places, cell_rises in ((reference, reference_places, reference_rises),
+                                              (name, places, rises)):
+            if pin not in cell_places:
+                raise ValueError(f"{cell}: input {pin} has no device in the pull-up chain")
+            if pin not in cell_rises:
+                raise ValueError(f"{typical.path}: {cell} has no arc from {pin} without a when")
+        predicted = prediction(places[pin], reference_places[pin])
+        rows.append([pin, str(reference_places[pin]), str(places[pin]), predicted, reference_rises[pin],
+                     rises[pin], agreement(predicted, float(rises[pin]), float(reference_rises[pin]))])
+
+    lines = section("Pull-up order")
+    lines += ["An input whose pull-up device lies nearer Y should give the shorter rise delay, because the "
+              "chain's inner nodes have already been charged when it switches. The table compares the default "
+              f"arcs' rise delays at {typical.label} and the grid point above with those of {reference}, which "
+              "has the same function and another pull-up order, and sets no limit.", ""]
+    header = ["Pin", f"Place in {reference}", f"Place in {name}", "Prediction", f"{reference} rise (ps)",
+              f"{name} rise (ps)", "Agrees"]
+    lines += table(header, rows)
+    return lines + ["Places are counted in devices from Y, the device on Y being 1, and parallel devices share "
+                    "a place. No prediction is made for an input whose place is unchanged.", ""]
+
+
 def leakage_section(name, corners):
     typical, slow = corners
     states, total = leakage(typical, name)
@@ -403,12 +518,15 @@ def page(name, command, liberty, lef, gds, pictures):
     if corners:
         lines += timing_section(name, recipe, corners)
         lines += latest_input_section(name, recipe, corners)
+        lines += reference_section(name, recipe, corners)
         lines += leakage_section(name, corners)
 
     sources = [["function", f"cells/{name}.py", "source, the cell recipe"],
                ["size, area, pins", shown(macro.path), f"``{macro.command}``"],
                ["site width", shown(site_path), f"``{site_command}``"],
                ["layout picture", shown(gds_path), f"``{build.GENERATOR}`` (``make views``)"]]
+    if corners and getattr(recipe, "REFERENCE", None) is not None:
+        sources.append(["reference pull-up", f"cells/{recipe.REFERENCE}.py", "source, the cell recipe"])
     sources += [[f"{corner.name} figures", shown(corner.path), f"``{corner.command}``"] for corner in corners]
     lines += section("Sources")
     lines += table(["Figures", "File", "Written by"], sources)

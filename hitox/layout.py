@@ -168,3 +168,165 @@ def single_column(drawing, n_width, p_width):
     p_low = frame.p_activ.low
     p_strip = drawing.rect("Activ", x - edge, p_low, x + edge, p_low + p_width)
     return x, x - offset, x + offset, n_strip, p_strip
+
+
+# strips of gate columns
+
+def islands(columns, kind):
+    """Runs of neighbouring columns whose fingers in one strip share their diffusion node."""
+    runs, last = [], None
+    for index, column in enumerate(columns):
+        finger = getattr(column, kind)
+        if finger is None:
+            last = None
+            continue
+        if last is not None and last == finger[1]:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+        last = finger[2]
+    return runs
+
+
+def strip_nets(columns, kind):
+    words = []
+    for run in islands(columns, kind):
+        fingers = [getattr(columns[index], kind) for index in run]
+        words.append(" ".join([fingers[0][1]] + [finger[2] for finger in fingers]))
+    return " | ".join(words)
+
+
+def nodes(columns, centres, kind, offset):
+    """x of every diffusion node of a strip, by net, left to right."""
+    found = {}
+    for column, x in zip(columns, centres):
+        finger = getattr(column, kind)
+        if finger is None:
+            continue
+        for net, node in ((finger[1], x - offset), (finger[2], x + offset)):
+            node = snap(node)
+            if node not in found.setdefault(net, []):
+                found[net].append(node)
+    return found
+
+
+def spacing(frame, columns):
+    """Contact offset from a gate's centre, Activ end past a contact's centre, and the step to each next
+    column, widened where a strip is broken."""
+    rule = frame.rule
+    offset = snap(frame.devices["length_n"] / 2 + rule("cnt_f") + rule("cnt_a") / 2)
+    end = snap(rule("cnt_a") / 2 + rule("cnt_c"))
+    starts = {run[0] for kind in ("n", "p") for run in islands(columns, kind)[1:]}
+    widened = snap(2 * (offset + end) + rule("act_b"))
+    return offset, end, [widened if index in starts else 2 * offset for index in range(1, len(columns))]
+
+
+def needed_width(frame, columns):
+    """Width of the columns and their Activ, with half of Act.b to each side of the cell."""
+    offset, end, steps = spacing(frame, columns)
+    return snap(2 * (offset + end) + sum(steps) + frame.rule("act_b"))
+
+
+def strap(cell, xs, y0, y1):
+    half = cell.frame.rule("cnt_a") / 2
+    return cell.rect("Metal1", min(xs) - half, y0, max(xs) + half, y1)
+
+
+def nearest_track(frame, y):
+    pitch, offset = frame.tracks["metal1_pitch"], frame.tracks["metal1_offset"]
+    return snap(offset + round((y - offset) / pitch) * pitch)
+
+
+def track_above(frame, low):
+    """Lowest Metal1 track whose Via1 landing starts at or above low."""
+    pitch, offset = frame.tracks["metal1_pitch"], frame.tracks["metal1_offset"]
+    half = frame.rule("v1_a") / 2 + frame.rule("v1_c")
+    return snap(offset + math.ceil((low + half - offset) / pitch - 1e-9) * pitch)
+
+
+# wiring pictures
+
+def wiring(cell, picture, nets, xs, spans, rows):
+    """Metal1 of a wiring picture, one character a grid point, and the points it holds.
+
+    Each line of the picture is a level, top first, led by its name. Its characters stand at xs, and
+    nets maps each character to its net, or to None for a point that the recipe draws itself.
+    Points of one net side by side on a level of spans (name to y0, y1) are joined there, and points of
+    one net above each other are joined at their x. A level of rows (name to y) is a strip, which
+    wiring only crosses. Every net must form one piece.
+    """
+    half = cell.frame.rule("m1_a") / 2
+    lines = [line.split() for line in picture.strip().splitlines()]
+    if not lines:
+        raise ValueError("a wiring picture holds no level")
+    if any(len(words) != 2 for words in lines):
+        raise ValueError("a wiring line must hold a level name and its points")
+    names = [words[0] for words in reversed(lines)]
+    unknown = [name for name in names if name not in spans and name not in rows]
+    if unknown:
+        raise ValueError(f"wiring level {unknown[0]} has no height")
+    points = {}
+    for level, (_, text) in enumerate(reversed(lines)):
+        if len(text) != len(xs):
+            raise ValueError(f"wiring level {names[level]} holds {len(text)} points, not {len(xs)}")
+        for index, char in enumerate(text):
+            if char == ".":
+                continue
+            if char not in nets:
+                raise ValueError(f"wiring level {names[level]}: unknown point {char!r}")
+            if nets[char] is not None:
+                points[index, level] = nets[char]
+
+    def low(level):
+        return spans[names[level]][0] if names[level] in spans else rows[names[level]] - half
+
+    def high(level):
+        return spans[names[level]][1] if names[level] in spans else rows[names[level]] + half
+
+    def neighbours(point):
+        index, level = point
+        found = [(index, level - 1), (index, level + 1)]
+        if names[level] in spans:
+            found += [(index - 1, level), (index + 1, level)]
+        return [other for other in found if points.get(other) == points[point]]
+
+    # one piece a net
+    for net in sorted(set(points.values())):
+        members = [point for point, owner in points.items() if owner == net]
+        reached, stack = {members[0]}, [members[0]]
+        while stack:
+            for other in neighbours(stack.pop()):
+                if other not in reached:
+                    reached.add(other)
+                    stack.append(other)
+        if len(reached) != len(members):
+            raise ValueError(f"wiring of {net} is in more than one piece")
+
+    # runs along levels
+    runs = {}
+    for level, name in enumerate(names):
+        if name not in spans:
+            continue
+        index = 0
+        while index < len(xs):
+            net = points.get((index, level))
+            end = index
+            while net is not None and points.get((end + 1, level)) == net:
+                end += 1
+            if net is not None and end > index:
+                box = cell.rect("Metal1", xs[index] - half, spans[name][0], xs[end] + half, spans[name][1])
+                runs.setdefault(net, []).append((name, box))
+            index = end + 1
+
+    # runs across levels
+    for index in range(len(xs)):
+        level = 0
+        while level < len(names):
+            net = points.get((index, level))
+            top = level
+            while net is not None and points.get((index, top + 1)) == net:
+                top += 1
+            if net is not None and top > level:
+                cell.rect("Metal1", xs[index] - half, low(level), xs[index] + half, high(top))
+            level = top + 1
+    return points, runs

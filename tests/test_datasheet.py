@@ -1,15 +1,17 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
-from hitox import datasheet
+from hitox import build, datasheet, network
 from hitox.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib" / "hitox33_tt_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "hitox33_ss_3p00V_125C.lib"
-GARBLED = ROOT / "tests" / "cases" / "datasheet_garbled.lib"
+CASES = ROOT / "tests" / "cases"
+GARBLED = CASES / "datasheet_garbled.lib"
 
 
 def corners(typical=TYPICAL, slow=SLOW):
@@ -58,6 +60,7 @@ def test_inverter_page_holds_liberty_figures(tmp_path):
         column = min(range(len(loads)), key=lambda place: abs(loads[place] - 4 * capacitance[0] / 1e3))
         expected.append(f"{table.get_array('values')[row][column] * 1e3:.4g}")
     assert rows(text, "A to Y") == [["A to Y", "negative unate", *expected]]
+    assert "Pull-up order" not in text
 
 
 def test_tap_page_reads_no_liberty(tmp_path):
@@ -115,3 +118,131 @@ def test_nearest_grid_point_needs_positive_values():
 ])
 def test_series_stacks_name_the_input_nearest_y_first(function, pairs):
     assert datasheet.stacks(function) == pairs
+
+
+# pull-up order against a reference cell
+
+def case_corner(path):
+    _, cells = verilog.read_liberty(path)
+    return datasheet.Corner("tt", path, "", cells, 3.3, 25.0, 1e-9, 1e-12, 1e-12)
+
+
+def split_recipe(**changes):
+    recipe = build.recipe("AOI221_SPLIT_X1")
+    fields = {"NAME": recipe.NAME, "FUNCTION": recipe.FUNCTION, "PINS": dict(recipe.PINS), "REFERENCE": "AOI221_X1"}
+    return SimpleNamespace(**(fields | changes))
+
+
+def section(recipe, path=CASES / "datasheet_reference.lib"):
+    return datasheet.reference_section("AOI221_SPLIT_X1", recipe, (case_corner(path),))
+
+
+@pytest.fixture(scope="module")
+def places():
+    # the split cell's free-mode search takes seconds, and pull_up_places keeps its answer for later tests
+    return {name: datasheet.pull_up_places(name) for name in ("AOI221_X1", "AOI221_SPLIT_X1")}
+
+
+def test_places_count_devices_from_y(places):
+    assert places["AOI221_X1"] == {"A": 3, "B": 3, "C": 2, "D": 2, "E": 1}
+    assert places["AOI221_SPLIT_X1"] == {"A": 3, "B": 3, "C": 1, "D": 1, "E": 2}
+
+
+def device(name, pin, upper, lower):
+    return network.Transistor(name, name, pin, (upper, lower), 1)
+
+
+@pytest.mark.parametrize("devices, message", [
+    ([device("MPA", "A", "VDD", "p1"), device("MPB", "B", "p1", "Y"), device("MPC", "C", "p2", "p3")],
+     "MPC lie off the chain"),
+    ([device("MPA", "A", "VDD", "p1"), device("MPB", "B", "p1", "Y"), device("MPC", "C", "p2", "Y")],
+     "branches at Y"),
+    ([device("MPA", "A", "p2", "p1"), device("MPB", "B", "p1", "Y")], "stops at p2"),
+    ([device("MPA1", "A", "VDD", "p1"), device("MPB", "B", "p1", "p2"), device("MPA2", "A", "p2", "Y")],
+     "places 1 and 3"),
+])
+def test_pull_up_that_is_not_one_chain_fails(devices, message):
+    with pytest.raises(ValueError, match=message):
+        datasheet.chain_places(network.Network("p", devices))
+
+
+def test_pull_down_is_not_walked():
+    with pytest.raises(ValueError, match="not a pull-up"):
+        datasheet.chain_places(network.Network("n", [device("MNA", "A", "Y", "VSS")]))
+
+
+@pytest.mark.parametrize("place, reference_place, rise, reference_rise, predicted, agrees", [
+    (1, 2, 100.0, 100.1, "faster", "yes"),
+    (1, 2, 100.1, 100.0, "faster", "no"),
+    (1, 2, 100.0, 100.0, "faster", "no"),
+    (2, 1, 100.1, 100.0, "slower", "yes"),
+    (2, 1, 100.0, 100.1, "slower", "no"),
+    (2, 1, 100.0, 100.0, "slower", "no"),
+    (3, 3, 100.0, 100.1, "none", "n/a"),
+    (3, 3, 100.1, 100.0, "none", "n/a"),
+])
+def test_prediction_and_agreement(place, reference_place, rise, reference_rise, predicted, agrees):
+    assert datasheet.prediction(place, reference_place) == predicted
+    assert datasheet.agreement(predicted, rise, reference_rise) == agrees
+
+
+def test_reference_section_sets_rise_delays_against_the_prediction(places):
+    text = "\n".join(section(split_recipe()))
+    assert "Pull-up order" in text and "AOI221_X1" in text
+    assert [rows(text, pin)[0] for pin in "ABCDE"] == [
+        ["A", "3", "3", "none", "176.8", "180.0", "n/a"],
+        ["B", "3", "3", "none", "185.2", "185.2", "n/a"],
+        ["C", "2", "1", "faster", "167.5", "150.0", "yes"],
+        ["D", "2", "1", "faster", "173.3", "180.0", "no"],
+        ["E", "1", "2", "slower", "131.3", "140.0", "yes"],
+    ]
+
+
+def test_cell_without_reference_has_no_section():
+    recipe = split_recipe()
+    del recipe.REFERENCE
+    assert section(recipe) == []
+
+
+def test_reference_missing_from_the_liberty_fails():
+    with pytest.raises(ValueError, match="datasheet_no_reference.lib: no cell AOI221_X1, which AOI221_SPLIT_X1"):
+        section(split_recipe(), CASES / "datasheet_no_reference.lib")
+
+
+def test_garbled_reference_fails():
+    with pytest.raises(ValueError, match="datasheet_reference_garbled.lib: cannot read the Liberty file"):
+        section(split_recipe(), CASES / "datasheet_reference_garbled.lib")
+
+
+def test_reference_without_default_arc_fails(tmp_path):
+    # the reference comes first in the case file, so the first E arc is its own
+    text = (CASES / "datasheet_reference.lib").read_text()
+    path = tmp_path / "reference_e_with_when.lib"
+    path.write_text(text.replace('related_pin : "E";', 'related_pin : "E";\n        when : "!A&!B&!C&!D";', 1))
+    with pytest.raises(ValueError, match="AOI221_X1 has no arc from E without a when"):
+        section(split_recipe(), path)
+
+
+def test_input_missing_from_the_reference_fails():
+    recipe = split_recipe(PINS={**split_recipe().PINS, "F": "INPUT"})
+    with pytest.raises(ValueError, match="AOI221_X1: no input F, which AOI221_SPLIT_X1 has"):
+        section(recipe)
+
+
+def test_input_missing_from_the_cell_fails():
+    pins = {pin: direction for pin, direction in split_recipe().PINS.items() if pin != "E"}
+    with pytest.raises(ValueError, match="AOI221_SPLIT_X1: no input E, which its reference AOI221_X1 has"):
+        section(split_recipe(PINS=pins))
+
+
+def test_input_without_pull_up_device_fails(monkeypatch):
+    found = {"AOI221_X1": {"A": 3, "B": 3, "C": 2, "D": 2, "E": 1},
+             "AOI221_SPLIT_X1": {"A": 3, "B": 3, "C": 1, "D": 1}}
+    monkeypatch.setattr(datasheet, "pull_up_places", found.get)
+    with pytest.raises(ValueError, match="AOI221_SPLIT_X1: input E has no device in the pull-up chain"):
+        section(split_recipe())
+
+
+def test_reference_of_another_function_fails():
+    with pytest.raises(ValueError, match="its reference AOI221_X1"):
+        section(split_recipe(FUNCTION="!(A&B|C&D)"))

@@ -84,6 +84,27 @@ def test_planned_folding_needs_no_split_in_the_free_mode():
     assert columns[-1].n is None
 
 
+# break table of doc/ordering.rst
+
+SPLIT_FOLDING = {("n", "E1"): 1, ("n", "E2"): 1, ("p", "E1"): 1, ("p", "E2"): 1}
+
+
+@pytest.mark.parametrize("split, folding, mode, breaks, first, orders", [
+    ((), None, "chapter", 1, "A B D C E", 36),
+    ((), None, "free", 0, "A B E C D", 8),
+    ((), PLAN_FOLDING, "chapter", 1, "A A B B C D D C E E", 386),
+    ((), PLAN_FOLDING, "free", 0, "A B B A E D C C D E", 16),
+    (("E",), None, "chapter", 1, "A C D B E1 E2", 88),
+    (("E",), None, "free", 0, "A E1 D C E2 B", 48),
+    (("E",), SPLIT_FOLDING, "chapter", 1, "A A B B C C D E1 E2 D", 752),
+    (("E",), SPLIT_FOLDING, "free", 0, "A A B E1 C D D C E2 B", 80),
+])
+def test_break_table(split, folding, mode, breaks, first, orders):
+    fold = 2 if folding else 1
+    result = euler.search(AOI221, mode, fold=fold, fingers=folding, split=split, jobs=2)
+    assert (result.breaks, " ".join(result.best.order), len(result.orders)) == (breaks, first, orders)
+
+
 # interruptions of folded strips
 
 def pair(p_devices, n_devices):
