@@ -1,7 +1,7 @@
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          nearest_track, needed_width, nodes, spacing, strap, strip_nets, track_above)
-from hitox.schematic import Device
+                          nearest_track, nodes, placed_columns, strap, track_above)
+from hitox.schematic import network_devices
 from hitox.template import snap
 
 NAME = "AOI221_X1"
@@ -39,17 +39,7 @@ def networks(frame):
 
 def devices(frame):
     # one device a transistor at its full width, whose drawn fingers LVS merges
-    found = []
-    for pull in networks(frame):
-        for transistor in pull:
-            upper, lower = transistor.nodes
-            if pull.kind == "n":
-                drain, source, bulk, length = upper, lower, "VSS", frame.devices["length_n"]
-            else:
-                drain, source, bulk, length = lower, upper, "VDD", frame.devices["length_p"]
-            found.append(Device(transistor.name, pull.kind, drain, transistor.gate, source, bulk,
-                                transistor.width, length))
-    return found
+    return network_devices(networks(frame), frame)
 
 
 def arrangement():
@@ -62,19 +52,9 @@ def draw(frame):
     rule = frame.rule
     best = arrangement()
     columns = best.columns
-    for kind in ("n", "p"):
-        if strip_nets(columns, kind) != PLANNED[kind]:
-            raise ValueError(f"{NAME}: hitox.euler gives the {kind} strip {strip_nets(columns, kind)}, "
-                             f"but the wiring is drawn for {PLANNED[kind]}")
 
     # columns, centred in the cell
-    offset, end, steps = spacing(frame, columns)
-    needed = needed_width(frame, columns)
-    if needed > cell.width + 1e-9:
-        raise ValueError(f"{NAME}: the columns need {needed} um and {SITES} sites hold {cell.width}")
-    centres = [snap((cell.width - needed + rule("act_b")) / 2 + offset + end)]
-    for step in steps:
-        centres.append(snap(centres[-1] + step))
+    offset, end, steps, centres = placed_columns(cell, columns, PLANNED)
 
     # heights, from the VSS rail up
     widths = {kind: network.finger_widths(pull) for kind, pull in zip("np", networks(frame))}

@@ -227,6 +227,24 @@ def needed_width(frame, columns):
     return snap(2 * (offset + end) + sum(steps) + frame.rule("act_b"))
 
 
+def placed_columns(cell, columns, planned):
+    """Contact offset, Activ end, steps and centres of the gate columns, centred in the cell, once both
+    strips hold the nets that the cell's wiring is drawn for."""
+    frame, rule = cell.frame, cell.frame.rule
+    for kind in ("n", "p"):
+        if strip_nets(columns, kind) != planned[kind]:
+            raise ValueError(f"{cell.name}: hitox.euler gives the {kind} strip {strip_nets(columns, kind)}, "
+                             f"but the wiring is drawn for {planned[kind]}")
+    offset, end, steps = spacing(frame, columns)
+    needed = needed_width(frame, columns)
+    if needed > cell.width + 1e-9:
+        raise ValueError(f"{cell.name}: the columns need {needed} um and {cell.sites} sites hold {cell.width}")
+    centres = [snap((cell.width - needed + rule("act_b")) / 2 + offset + end)]
+    for step in steps:
+        centres.append(snap(centres[-1] + step))
+    return offset, end, steps, centres
+
+
 def strap(cell, xs, y0, y1):
     half = cell.frame.rule("cnt_a") / 2
     return cell.rect("Metal1", min(xs) - half, y0, max(xs) + half, y1)

@@ -25,6 +25,21 @@ class Device:
         return MODELS[self.kind]
 
 
+def network_devices(networks, frame):
+    """One device a transistor of sized networks, at its full width, with the gate on the transistor's pin."""
+    found = []
+    for pull in networks:
+        for transistor in pull:
+            upper, lower = transistor.nodes
+            if pull.kind == "n":
+                drain, source, bulk, length = upper, lower, "VSS", frame.devices["length_n"]
+            else:
+                drain, source, bulk, length = lower, upper, "VDD", frame.devices["length_p"]
+            found.append(Device(transistor.name, pull.kind, drain, transistor.pin, source, bulk,
+                                transistor.width, length))
+    return found
+
+
 def um(value):
     return f"{snap(value):.3f}".rstrip("0").rstrip(".") + "u"
 

@@ -6,6 +6,7 @@ import pytest
 
 from hitox import access, build, euler, network, template
 from hitox.layers import layer
+from hitox.layout import needed_width
 
 ROOT = Path(__file__).resolve().parent.parent
 EXPRESSION = "A*B + C*D + E"
@@ -118,7 +119,7 @@ def test_last_column_has_no_pull_down_finger(frame, layout, best):
 
 
 def test_width_is_the_least_whole_number_of_sites(frame, recipe, best):
-    width = recipe.needed_width(frame, best.columns)
+    width = needed_width(frame, best.columns)
     assert width == pytest.approx(9.32)
     assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9)
 

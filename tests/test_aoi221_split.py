@@ -6,7 +6,7 @@ import pytest
 
 from hitox import access, build, euler, network, template
 from hitox.layers import layer
-from hitox.layout import DRAWN, strip_nets
+from hitox.layout import DRAWN, needed_width, strip_nets
 
 ROOT = Path(__file__).resolve().parent.parent
 EXPRESSION = "A*B + C*D + E"
@@ -107,7 +107,7 @@ def test_neither_strip_has_a_break(frame, layout):
 
 def test_width_is_the_least_whole_number_of_sites(frame, recipe, layout):
     columns = recipe.arrangement().columns
-    width = recipe.needed_width(frame, columns)
+    width = needed_width(frame, columns)
     assert width == pytest.approx(8.81)
     assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9) == 19
 

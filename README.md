@@ -11,8 +11,9 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 | TIEL | Y = 0, through an nMOS whose gate is held high by a pMOS that Y turns on | drawn, CDL, LEF, Liberty at tt and ss, Verilog, datasheet |
 | FILL1 | one site of rails, NWell, pSD and ThickGateOx | drawn, CDL, LEF, Liberty (area), Verilog, datasheet |
 | AOI221_X1 | Y = !(A·B + C·D + E), single stage in the chapter's best order with one diffusion break (doc/cells.rst) | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
+| AOI221_SPLIT_X1 | Y = !(A·B + C·D + E), single stage with E split in two halves and moved to the middle of the pull-up chain, no diffusion break (doc/cells.rst) | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
 
-The other cells of the plan (AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
+The other cells of the plan (AOI221_NAND_X1, AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
 ## Ordering tool
 
@@ -32,6 +33,10 @@ The other cells of the plan (AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1, BU
 
 `make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions and the results.
 
+## Study
+
+`make study` derives a bench-only netlist with E moved and whole from AOI221_SPLIT_X1's extracted netlist (`python -m hitox.study moved`), characterises it at the nominal point at both corners and writes doc/split_gain.rst, which sets it between AOI221_X1 and AOI221_SPLIT_X1 (`python -m hitox.study gain`). doc/cells.rst reads the figures.
+
 ## Routed block
 
 `make block` places and routes block/hitox33_demo.v, a small block of the row cells, with OpenROAD (block/flow.tcl) on double-height rows with a TAP at both ends of every row, and streams it with the cells' layouts into build/block/6_final.gds (block/stream.py). Sign-off's routed check runs the kit's DRC and LVS on it. doc/block.rst describes the flow and its results.
@@ -43,9 +48,9 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu, routes the block and runs `signoff run signoff/hitox33.toml` |
-| `make test` | builds the views, which some unit tests read, runs the unit tests and then everything CI runs: characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, sign-off, and prints signoff/pending |
+| `make test` | builds the views, which some unit tests read, runs the unit tests and then everything CI runs: characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, the study's derived point, sign-off, and prints signoff/pending |
 
-After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Verilog and tech/mu.toml over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
+After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Liberty, Verilog, tech/mu.toml and doc/split_gain.rst over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
 
 Each cell has a one-page datasheet, doc/datasheets/CELL.rst, written by `python -m hitox.datasheet` from the recipe, the committed LEF and the Liberty files of both corners. `make datasheets` builds the pages and the layout pictures into build/datasheets and fails while a committed page differs from its rebuilt one. The pictures are rendered from build/gds with KLayout and are never committed.
 
