@@ -3,6 +3,56 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Run with AOI221_SPLIT_X1
+------------------------
+
+The run was a clean clone of commit 2bb162e (the cells of the run of 2a23b2b and AOI221_SPLIT_X1, the block with an AOI221_SPLIT_X1 instance, and the study's derived point with E moved and whole). It ended with exit status 0 and SIGNOFF OPEN, with 13 groups passing and spec and goals open only on the rows of signoff/pending.
+
+===========================  ===============================================  =========
+Step                         Command (a Makefile target)                      Wall time
+===========================  ===============================================  =========
+environment                  ``make .venv/ready``                             23 s
+views                        ``make views``: GDS, CDL and LEF of 6 cells      26 s
+unit tests                   ``make unit`` (578 tests)                        126 s
+characterisation             ``make liberty``                                 807 s
+block                        ``make block``: OpenROAD and the stream          6 s
+tests of build/              ``make extracted-tests`` (21 tests)              73 s
+tie distance                 ``make ties``                                    3 s
+guarded-ring slice           ``make ring-slice``                              109 s
+datasheets                   ``make datasheets``: 6 pages and pictures        19 s
+mu                           ``make mu``                                      23 s
+study                        ``make study``: the derived point at both        15 s
+                             corners
+sign-off                     ``make signoff``                                 165 s
+sum of the steps                                                              1395 s
+===========================  ===============================================  =========
+
+AOI221_SPLIT_X1 added 344 s to characterisation (807 s against the 463 s of the run of 2a23b2b) and 4 s to the views, most of it the ordering tool's free-mode search in its recipe. Pinned to their own cores at tt on the sources of 2bb162e, its B arc (A high) and E arc (the other inputs low) each cost 0.38 core-seconds an edge, against 0.38 and 0.31 for the same arcs of AOI221_X1. The derived point costs 15 s for both corners, because it runs the 15 arcs of A, C and E at the nominal point only. The unit tests grew by 38 s. Of that, the eight searches of the ordering tool's break table took 27 s in a run of tests/test_euler.py on the same sources with two workers. Inside sign-off, arcs took 117 s for 581 items, logic 91 s and spec 91 s, in parallel, so sign-off took 10 s less than in the run of 2a23b2b with one variant fewer.
+
+Estimate for the whole library
+------------------------------
+
+The estimate scales the run of 2bb162e. AOI221_SPLIT_X1, with one device more than AOI221_X1, added 344 s against AOI221_X1's 410 s. The plan's factors are kept for AOI221_NAND_X1 (1.5 times AOI221_X1's transient cost, nine drain nodes) and AOI221_HARD_X1 (1.56 times, about 34 fingers), on the 410 s that AOI221_X1 takes on two cores. Sign-off is taken at 90 s for each further variant. The critical-charge benches keep the plan's 15 minutes, because none is built.
+
+==================================================  =========  ===============================================
+Step                                                Estimate   From
+==================================================  =========  ===============================================
+environment, views, unit tests                      4 min      this run's 175 s, views and tests for 11 cells
+characterisation of AOI221_X1, AOI221_SPLIT_X1      14 min     this run's 807 s
+and the small cells so far
+characterisation of AOI221_NAND_X1                  10 min     1.5 times AOI221_X1
+characterisation of AOI221_HARD_X1                  11 min     1.56 times AOI221_X1
+characterisation of TIEH and BUF_X2                 1 min      INV_X1 and TIEL of this run
+study's derived point                               0.3 min    this run
+block, tests of build/, ties, datasheets, mu        2.5 min    this run's 124 s, with more cells
+guarded-ring slice                                  0          retired with AOI221_HARD_X1
+sign-off checks                                     6 min      165 s and 90 s for each further variant
+critical-charge benches                             15 min     the plan (29 core-minutes at a 10 ps step limit)
+sum                                                 64 min
+==================================================  =========  ===============================================
+
+The estimate is above both the 45 minutes at which the plan must change and the 60-minute limit, so the pending list keeps the row plan:ci:budget. It is 1 minute below the estimate from the run of 2a23b2b, because sign-off and the derived point cost less than assumed there. The next lever measured is still the edge window: four time constants instead of five cut the time of AOI221_X1's B arc (A high) by 10% at tt and 2% at ss, and of its E arc (all other inputs low) by 7% at tt, in runs pinned to their own cores on the sources of commit 2a23b2b, and moved the falling output's energy by up to 2.4% against a 1 ps run. On the four variants that is 1 to 4 minutes, so it cannot close the gap alone. The critical-charge search's levers (later vectors bisected inside [0, least so far], skips only where a bound proves them safe) are not built and so not measured.
+
 Run with the 5 by 5 grid and settled edges
 ------------------------------------------
 
@@ -37,29 +87,6 @@ AOI221_X1  1050 (21 arcs)                  0.39                   820
 =========  ==============================  =====================  ==================================
 
 On two cores AOI221_X1's 820 core-seconds take about 410 s, and extraction, the unit load, the leakage runs, INV_X1 and the Verilog view the other 53 s of the step.
-
-Estimate for the whole library
-------------------------------
-
-The estimate scales this run's figures. Every AOI221 variant has the same 21 arcs. AOI221_SPLIT_X1 has one device more than AOI221_X1, and the plan's factors are kept for AOI221_NAND_X1 (1.5 times the transient cost, nine drain nodes) and AOI221_HARD_X1 (1.56 times, about 34 fingers). Sign-off grew by 68 s when AOI221_X1 came in (runs of 9e37eb5 and bf93bb8), and 90 s a variant is assumed. The critical-charge benches keep the plan's 15 minutes, because none is built.
-
-==================================================  =========  ===============================================
-Step                                                Estimate   From
-==================================================  =========  ===============================================
-environment, views, unit tests                      3 min      this run, views for 11 cells
-characterisation of AOI221_X1 and AOI221_SPLIT_X1   14 min     410 s each, this run
-characterisation of AOI221_NAND_X1                  10 min     1.5 times AOI221_X1
-characterisation of AOI221_HARD_X1                  11 min     1.56 times AOI221_X1
-characterisation of the small cells, the derived    2 min      this run's 53 s, and the plan's 60 s for the
-netlist and the overhead                                       study's netlist
-block, tests of build/, ties, datasheets, mu        2 min      this run
-guarded-ring slice                                  0          retired with AOI221_HARD_X1
-sign-off checks                                     8 min      175 s and 90 s for each further variant
-critical-charge benches                             15 min     the plan (29 core-minutes at a 10 ps step limit)
-sum                                                 65 min
-==================================================  =========  ===============================================
-
-The estimate passes both the 45 minutes at which the plan must change and the 60-minute limit, so the pending list holds the row plan:ci:budget. The levers taken here (the 5 by 5 grid, one transient an edge at no more cost than the two-edge runs, and the step limit) cut characterisation by 40% but leave characterisation at about 37 minutes. The next lever measured is the edge window. Four time constants instead of five cut the time of AOI221_X1's B arc (A high) by 10% at tt and 2% at ss, and of its E arc (all other inputs low) by 7% at tt, in runs pinned to their own cores on the sources of commit 2a23b2b, and moved the falling output's energy by up to 2.4% against a 1 ps run. That is 1 to 3 minutes of the 37, so it cannot close the gap alone. The critical-charge search's levers (later vectors bisected inside [0, least so far], skips only where a bound proves them safe) are not built and so not measured.
 
 Run with AOI221_X1
 ------------------

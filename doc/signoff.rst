@@ -11,7 +11,7 @@ Library
 =================  ==============================================================
 Key                Value
 =================  ==============================================================
-cells              INV_X1, TAP, TIEL, FILL1, AOI221_X1
+cells              INV_X1, TAP, TIEL, FILL1, AOI221_X1, AOI221_SPLIT_X1
 layout             build/gds/{cell}.gds, written by ``python -m hitox.build``
 schematic          cdl/{cell}.cdl, written from each recipe's devices
 lef                lef/{cell}.lef and lef/hitox33_site.lef
@@ -42,7 +42,7 @@ inv_skew             mu.drawn_skew_pct, -10 to       the same run (doc/mu.rst)
 Rebuilt views and faults
 ------------------------
 
-The rebuilt check compares cdl/*.cdl, lef/*.lef, lib/*.lib, verilog/hitox33.v and tech/mu.toml with the files that the same run rebuilt in build/, the Liberty figures within 1% or 0.5 ps. ``make update-views`` copies them over after a change.
+The rebuilt check compares cdl/*.cdl, lef/*.lef, lib/*.lib, verilog/hitox33.v, tech/mu.toml and doc/split_gain.rst with the files that the same run rebuilt in build/, the Liberty figures within 1% or 0.5 ps. ``make update-views`` copies them over after a change.
 
 =================  ===========================================  =====================================
 Fault              Planted                                      Caught by
