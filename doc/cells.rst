@@ -179,7 +179,7 @@ B       6.195 to 6.405              pin on the track at 6.30, past E, C and D
 
 The n strip is raised to y = 0.76, as in AOI221_X1. The p drains under the Y wire keep a single contact, because their Metal1 must end M1.b (0.18) below it, and the two Y drains keep two.
 
-Every signal pin holds Via1 access points on the track grid (hitox.access):
+Every signal pin holds Via1 access points on the track grid (hitox.access on lef/AOI221_SPLIT_X1.lef of commit 2bb162e):
 
 ====  ================================
 Pin   Access points
@@ -199,7 +199,7 @@ What the split adds
 
 Moving E to the middle of the pull-up chain removes the break, and the split removes none by itself (doc/ordering.rst). What AOI221_SPLIT_X1 adds is E's second pull-down finger. Two cells cannot separate the two effects, so the study has a third point, E moved and whole, derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's pull-down halves (``python -m hitox.study moved``). The derived netlist keeps AOI221_SPLIT_X1's wiring, so the move's figures hold the change of layout as well as of the chain. The E wiring, for example, couples 1.04 fF to B in the extracted AOI221_SPLIT_X1 and not at all in AOI221_X1. The moved point's devices have the same widths as AOI221_X1's, with E's pull-up in two columns of one finger each.
 
-The tables are written by ``make study`` (``python -m hitox.study gain``). The derived point is run at the nominal point only (0.1 ns and four INV_X1 loads), with every sensitising side state of the A, C and E arcs and the leakage task of hitox.char, and the figures of AOI221_X1 and AOI221_SPLIT_X1 are read from their Liberty at the same point. Delays are those of the default arcs (the slowest side state), the capacitance is the Liberty's pin capacitance, and the leakage is that of the state in which only E is high, so that E alone holds Y low. Sign-off's rebuilt check holds the committed copy equal to the built one.
+The tables are written by ``make study`` (``python -m hitox.study gain``). The derived point is run at the nominal point only (0.1 ns and four INV_X1 loads), with every sensitising side state of the A, C and E arcs and the leakage task of hitox.char, and the figures of AOI221_X1 and AOI221_SPLIT_X1 are read from their Liberty at the same point. Delays are those of the default arcs (the slowest side state), the capacitance is the Liberty's pin capacitance, and the leakage is that of the state in which only E is high, so that E alone holds Y low. The committed tables were written on the sources of commit 2bb162e, and the two-core CI run of that commit (doc/ci_budget.rst) rebuilt them unchanged, as sign-off's rebuilt check requires.
 
 .. include:: split_gain.rst
 

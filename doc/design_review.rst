@@ -101,4 +101,4 @@ This table follows every fault that was found in the plan before or while it was
      - Comparing only AOI221_X1 and AOI221_SPLIT_X1 credits the move of E to the split. With E in the middle, E's fall delay grows because C‖D keep p2 and its pull-up diffusions on Y, while the second pull-down finger shortens it, so the two effects pull in opposite directions.
      - high
      - A third point, E moved and whole, is derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's two pull-down halves. The move is read as that point against AOI221_X1 and the split as AOI221_SPLIT_X1 against that point.
-     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 205.0 to 354.0 ps and the split shortens it to 182.3 ps. The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
+     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 205.0 to 354.0 ps and the split shortens it to 182.3 ps (``make study`` on the sources of commit 2bb162e). The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
