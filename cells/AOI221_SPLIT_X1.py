@@ -30,9 +30,9 @@ PLANNED = {
 }
 
 # Metal1 of the diffusion nets, one point at each contact column and gate column, left to right.
-# Y and p1 cannot both cross the middle of the cell between the strips, so Y also runs under the
-# VDD rail and reaches the strip's left part over P1. A drain under another net's wire keeps one
-# contact.
+# Y joins both strips in the middle of the cell, which n1 and p1 both span, so n1 dips under the n
+# strip and Y runs under the VDD rail over the p drains of other nets. A drain under another net's
+# wire keeps one contact.
 WIRING = """
 POCKET  VYYYVYYYYYYYYYYYYYYYV
 PROW    VYpYVYp.q.Y.q.Y.q.pYV
@@ -142,7 +142,7 @@ def draw(frame):
         nets = PLANNED[kind].split()
         for index, net in enumerate(nets):
             drawn = points.get((2 * index, level[row]))
-            if net not in ("VDD", "VSS") and drawn != net:
+            if drawn != (None if net in ("VDD", "VSS") else net):
                 raise ValueError(f"{NAME}: node {index} of the {kind} strip is {net}, the wiring has {drawn}")
     for x, net in zip(grid[::2], PLANNED["n"].split()):
         diffusion_contacts(cell, x, n_low, n_high, reach=vss_top if net == "VSS" else None)

@@ -125,3 +125,17 @@ def test_no_metal_above_metal1(layout):
     used = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()
             if not layout.top_cell().begin_shapes_rec(index).at_end()}
     assert used == {layer(name) for name in DRAWN}
+
+
+@pytest.mark.parametrize("case, old, new, message", [
+    (1, "NROW    n.Y.n.SnY", "NROW    n.Y.n.nnY", "node 3 of the n strip is VSS, the wiring has n1"),
+    (2, "PROW    VYpYVYp.q.Y", "PROW    VYpYVYp.q.q", "node 5 of the p strip is Y, the wiring has p2"),
+])
+def test_wiring_that_misses_a_strip_node_stops_the_recipe(frame, recipe, monkeypatch, case, old, new, message):
+    fresh = build.recipe("AOI221_SPLIT_X1")
+    assert old in fresh.WIRING
+    monkeypatch.setattr(fresh, "NAME", f"AOI221_SPLIT_X1_CASE{case}")
+    monkeypatch.setattr(fresh, "WIRING", fresh.WIRING.replace(old, new))
+    monkeypatch.setattr(fresh, "arrangement", recipe.arrangement)
+    with pytest.raises(ValueError, match=message):
+        fresh.draw(frame)
