@@ -66,14 +66,14 @@ def arrangement():
     return best
 
 
-def levels(frame, n_low):
+def levels(frame, n_low, n_high):
     """Heights of the wiring levels and of the contact rows of both strips."""
     rule = frame.rule
     vss_top = frame.rail_span(frame.rails["vss"][0]).high
     vdd_low = frame.vdd_rail.low
     half = rule("cnt_a") / 2
     spans = {"UNDER": (snap(vss_top + rule("m1_e")), snap(vss_top + rule("m1_e") + rule("m1_a")))}
-    n_row = contact_centres(n_low, n_low + frame.unit, frame)[-1]
+    n_row = contact_centres(n_low, n_high, frame)[-1]
     floor = n_row + half + rule("m1_c1") + rule("m1_b")
     spans["L1"] = (snap(floor), snap(floor + rule("m1_a")))
     output = track_above(frame, spans["L1"][1] + rule("m1_b"))
@@ -113,8 +113,8 @@ def draw(frame):
     vss_top = frame.rail_span(frame.rails["vss"][0]).high
     vdd_low = frame.vdd_rail.low
     n_low = snap(vss_top + rule("m1_e") + rule("m1_a") + rule("m1_b") + rule("m1_c1") - rule("cnt_c"))
-    spans, rows, short_top, output, via_half = levels(frame, n_low)
     n_high = snap(n_low + max(widths["n"].values()))
+    spans, rows, short_top, output, via_half = levels(frame, n_low, n_high)
     p_low = frame.p_activ.low
     p_high = snap(p_low + max(widths["p"].values()))
 
@@ -162,9 +162,10 @@ def draw(frame):
     # inputs, each on a track above every input whose columns it spans
     half = rule("cnt_a") / 2
     landing = half + rule("m1_c1")
+    pin_of = {transistor.gate: transistor.pin for pull in (best.pull_down, best.pull_up) for transistor in pull}
     places = {}
     for index, gate in enumerate(best.order):
-        places.setdefault(gate.rstrip("12"), []).append(index)
+        places.setdefault(pin_of[gate], []).append(index)
     low_track = nearest_track(frame, gate_y)
     pitch = frame.tracks["metal1_pitch"]
 
