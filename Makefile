@@ -26,9 +26,8 @@ $(VENV)/ready: requirements.txt
 	  && $(VENV)/bin/uv pip sync --quiet --python $(PY) requirements.txt \
 	  && touch $@)
 
-# tests/test_ties.py reads the GDS of TAP and INV_X1
-unit: views
-	$(call timed,unit,$(PY) -m pytest -q)
+unit: $(VENV)/ready
+	$(call timed,unit,$(PY) -m pytest -q -n $(JOBS))
 
 views: $(VENV)/ready
 	$(call timed,views,$(PY) -m hitox.build --out build $(CELLS))
@@ -43,7 +42,7 @@ liberty: views
 
 # second opinions on the Liberty and the tap rows of the routed block, which read build/
 extracted-tests: liberty block
-	$(call timed,extracted_tests,$(PY) -m pytest -q -m built)
+	$(call timed,extracted_tests,$(PY) -m pytest -q -n $(JOBS) -m built)
 
 # the pages are built from the committed Liberty and LEF, and update-views renews them after copying those
 datasheets: views

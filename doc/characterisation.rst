@@ -51,7 +51,7 @@ The Liberty header states these conventions, and sign-off's arcs check simulates
    * - Leakage
      - VDD times the supply current in a DC operating point at ngspice's default tolerances, for every input vector as a ``when`` state; ``cell_leakage_power`` is their mean
    * - Energy
-     - supply energy over each edge's window, less the leakage of the state after the edge and, where the output rises, the load's C·V²; the mean over side states, as ``internal_power`` of the output pin
+     - supply energy over each edge's window, less the leakage of the state after the edge and, where the output rises, the load's charge at the window's end times VDD; the mean over side states, as ``internal_power`` of the output pin
 
 0.1 ns and four unit loads are grid points, because the specify blocks, the datasheets and the comparison read there. Physical-only cells (TAP, FILL1) appear with their area only.
 
@@ -62,9 +62,9 @@ For each cell and corner, one ngspice process computes every input vector's oper
 
 Inner nodes of a series stack keep the charge of an earlier edge for a long time. A pull-up node that only pMOS devices pull low stalls near their threshold and then decays over microseconds, so an edge measured shortly after another one starts from a state that slow-control inputs, which sit still for seconds, never leave. Starting from the operating point gives the settled state that the tables must hold.
 
-Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end. The step limit of each transient is a tenth of the input ramp or 4 ps a unit load, whichever is less, in whole picoseconds from 2 to 20 ps, plus 1 fs. The load enters because a light load gives a fast output edge under a slow ramp. A pool of worker processes, one a core (``--jobs``), runs the processes, and every ngspice run has one thread.
+Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end. A rising output's transient ends earlier, at the first time point after the ramp at which the output lies within 0.5% of VDD (ngspice's ``stop when``), and its energy then takes off the load's charge as delivered by that time. A falling output runs its whole window, because the inner nodes of its stack go on drawing supply charge after it arrives (section Step control and windows). The step limit of each transient is 3 ps a unit load, in whole picoseconds from 2 to 20 ps, plus 1 fs, with ``.options trtol=1 chgtol=1e-18``. The ramp needs no term of its own, because ngspice breaks at its corners. A pool of worker processes, one a core that the process may use (``--jobs``), runs the processes, and every ngspice run has one thread.
 
-A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', every measurement succeeds, and each transient's last time point equals its stop time. Anything else stops the characteriser with the run folder named. Every delay and slew must be positive. The leakage run also checks that the output in every vector is the value the cell's function gives, within 2% of VDD.
+A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', every measurement succeeds, and each transient's last time point equals its stop time. A rising output's transient may instead end after its ramp and before its stop time, but only where the log shows its stop condition met and the output lies within 0.5% of VDD, and the number of transients that end early must equal the number of stop conditions met. Anything else stops the characteriser with the run folder named. Every delay and slew must be positive. The leakage run also checks that the output in every vector is the value the cell's function gives, within 2% of VDD.
 
 .. list-table:: Transients a corner
    :header-rows: 1
@@ -99,7 +99,7 @@ Verilog specify delays
 Results
 -------
 
-The figures below come from the Liberty files that the characteriser of commit 694ef3e wrote on its sources with ``make liberty``'s commands (unit load 2.736 fF), which that commit also committed.
+The figures below come from the Liberty files that the characteriser with the load-only step limit wrote on its sources with ``make liberty``'s commands (unit load 2.735 fF), which that commit also committed. Against the Liberty of commit 694ef3e, INV_X1's figures moved by 0.2 ps or less.
 
 .. list-table:: INV_X1 at 0.1 ns and four unit loads
    :header-rows: 1
@@ -111,17 +111,17 @@ The figures below come from the Liberty files that the characteriser of commit 6
      - ss rise
      - ss fall
    * - delay (ps)
-     - 106.3
+     - 106.4
      - 143.2
      - 155.3
-     - 203.1
+     - 203.2
    * - output slew (ps)
-     - 193.6
-     - 260.6
+     - 193.4
+     - 260.4
      - 307.5
-     - 384.6
+     - 384.4
 
-INV_X1's pin A has 2.732 fF at tt and 2.641 fF at ss. Its leakage is 0.152 pW with A low and 0.523 pW with A high at tt, and 13.6 and 66.3 pW at ss. With a ramp input the pull-down of INV_X1 is 35% slower than its pull-up at the nominal point, while the FO4 chain that sets mu (doc/mu.rst) has them within 6%, because the chain's real input edges load the two devices differently from a ramp.
+INV_X1's pin A has 2.735 fF at tt and 2.643 fF at ss. Its leakage is 0.152 pW with A low and 0.523 pW with A high at tt, and 13.6 and 66.3 pW at ss. With a ramp input the pull-down of INV_X1 is 35% slower than its pull-up at the nominal point, while the FO4 chain that sets mu (doc/mu.rst) has them within 6%, because the chain's real input edges load the two devices differently from a ramp.
 
 AOI221_X1 has 21 arcs a corner: three side states for each of A to D and nine for E, each with its ``when``, and a default arc a pin that holds the slowest state at every grid point. Its leakage covers all 32 input vectors. Its figures at the nominal point are in doc/datasheets/AOI221_X1.rst, which also sets A against B and C against D for the latest-input rule.
 
@@ -234,7 +234,7 @@ The rising and falling edges' energies lie 30.6 fJ apart and half of the load's 
 
 The hand capacitance runs high because a channel holds charge only above its threshold. The hand delays run low because the drain junctions are left out. The saturation currents are those of the mu bench (tech/mu.toml). A factor of 2 or an edge compared with the other edge's device falls outside each band.
 
-The unit tests (``tests/test_char.py``, ``tests/test_char_limits.py`` and ``tests/test_liberty.py``) add these cases:
+The unit tests (``tests/test_char.py``, ``tests/test_char_limits.py``, ``tests/test_spice.py`` and ``tests/test_liberty.py``) add these cases:
 
 - an aborted transient (a 1 ps step limit under abstol and gmin of 1e-18) stops the characteriser;
 - the inner nodes of the schematic AOI221_X1 at the first time point of an edge equal their operating point;
@@ -245,89 +245,223 @@ The unit tests (``tests/test_char.py``, ``tests/test_char_limits.py`` and ``test
 - the leakage of INV_X1's schematic is equal, to 0.1%, at the default tolerances and at an abstol and gmin of 1e-18 in a DC operating point (design-review finding 1);
 - the Liberty writer puts unequal rise and fall energies, delays and slews into their own groups and unequal leakage states under their own ``when``, with ``cell_leakage_power`` their mean;
 - the default arc takes the slowest state and the pin capacitance the greatest, with the states in both orders.
+- the pin capacitance is read at the nominal point of a two-point table, not at its first point;
+- the step limit is 3 ps a unit load, 18 ps at six loads and 20 ps from seven, and 2 ps at none, and every arc deck carries ``trtol=1`` and ``chgtol=1e-18``;
+- ``on_step`` holds within a thousandth of a whole number of steps and not at 0.0011, and a window end that lies on a whole number of steps from zero (120 ps and 1881 ps at 2.001 ps) is moved on to 2002 ps;
+- a stop condition stands only before a rising output's transient and only after its ramp; a rising output that ends early passes 0.49% from VDD and fails 0.51% from it, a falling output that ends early fails, and an early rise takes off the load's charge at its end;
+- ``hitox.spice`` accepts a halt only where the deck declares it, the log shows its stop condition met and the transient ends inside its declared span, and fails an early end that no stop condition explains.
 
-Step limit and windows
-----------------------
+Step control and windows
+------------------------
 
-The step rule was chosen from runs of single arcs on the extracted cells of commit 694ef3e, each through the characteriser's own deck with its constants changed, against the same arc with a uniform 1 ps step limit. The table gives the greatest deviation over the 25 points and both edges, at tt unless marked, and the arc's core-seconds as measured with other runs sharing the machine, which makes them comparable only within about 10%.
+The characteriser's goal is 0.5% in delay and transition, and 1% or 0.01 fC of supply charge in energy, whichever is larger, against every transient at a 0.25 ps step limit from the same operating point over the same window (design-review rows S4.1 and R4.2). The floor is needed because an output-fall edge draws almost no net supply charge. The reference deck is written apart from the characteriser's deck builder, in ``tests/test_step_built.py``.
+
+The first table compares the step rule of commit 54bba40, a tenth of the ramp or 4 ps a unit load with ngspice's default tolerances, with the load-only rule that replaced it, for AOI221_X1's B arc (A high), its E arc (the other inputs low) and INV_X1's A arc. Each figure is the greatest deviation over the 25 grid points and both edges. Both rules ran full windows. The figures come from a script that was not committed, which ran the characteriser of this change with each rule against reference decks of the same form as the test's, on the extracted cells of commit 54bba40. The time is the arc's CPU time in ngspice, with five runs sharing the eight-core machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 10 12 12 12
+   :widths: 30 18 8 11 11 12 10
 
    * - Rule
      - Arc
-     - Time (s)
+     - Corner
      - Delay
-     - Slew
-     - Energy
-   * - a twentieth of the ramp, 2 to 20 ps, 100 ps hold
+     - Transition
+     - Supply charge
+     - Time (s)
+   * - a tenth of the ramp or 4 ps a unit load, default tolerances
      - AOI221_X1 B
-     - 21.1
-     - 0.47%
-     - 1.36%
-     - 0.31%
-   * - a tenth of the ramp, 2 to 20 ps
-     - AOI221_X1 B
-     - 16.4
-     - 0.47%
-     - 1.36%
-     - 0.46%
-   * - the same
-     - AOI221_X1 E
-     - 16.4
-     - 0.41%
-     - 2.38%
-     - 0.91%
-   * - the same
-     - INV_X1 A
-     - 2.2
-     - 0.49%
-     - 3.80%
-     - 9.05%
-   * - a tenth of the ramp, windows of 4 time constants
-     - AOI221_X1 B
-     - 15.2
-     - 0.47%
-     - 1.36%
-     - 1.87%
-   * - a tenth of the ramp or 4 ps a unit load, 20 ps hold (chosen)
-     - AOI221_X1 B
-     - 18.2
-     - 0.13%
+     - tt
+     - 0.14%
      - 0.40%
-     - 0.44%
+     - 0.33%
+     - 10.5
    * - the same
-     - AOI221_X1 E
-     - 17.5
-     - 0.08%
-     - 0.70%
-     - 0.72%
-   * - the same
-     - INV_X1 A
-     - 2.2
-     - 0.06%
-     - 0.53%
-     - 1.64%
-   * - the same, ss
      - AOI221_X1 B
-     - 19.1
-     - 0.06%
-     - 0.08%
-     - 0.18%
-   * - the same, ss
+     - ss
+     - 0.07%
+     - 0.09%
+     - 0.21%
+     - 10.6
+   * - the same
      - AOI221_X1 E
-     - 18.4
+     - tt
+     - 0.09%
+     - 0.71%
+     - 0.84%
+     - 10.1
+   * - the same
+     - AOI221_X1 E
+     - ss
      - 0.05%
-     - 0.17%
-     - 0.69%
-   * - the same, ss
+     - 0.16%
+     - 1.12%
+     - 10.3
+   * - the same
      - INV_X1 A
-     - 2.5
+     - tt
+     - 0.05%
+     - 0.54%
+     - 1.67%
+     - 1.3
+   * - the same
+     - INV_X1 A
+     - ss
      - 0.06%
-     - 0.18%
-     - 0.99%
+     - 0.19%
+     - 1.15%
+     - 1.3
+   * - 3 ps a unit load, ``trtol=1 chgtol=1e-18``
+     - AOI221_X1 B
+     - tt
+     - 0.10%
+     - 0.16%
+     - 0.11%
+     - 8.4
+   * - the same
+     - AOI221_X1 B
+     - ss
+     - 0.04%
+     - 0.11%
+     - 0.08%
+     - 8.4
+   * - the same
+     - AOI221_X1 E
+     - tt
+     - 0.22%
+     - 0.38%
+     - 0.46%
+     - 7.8
+   * - the same
+     - AOI221_X1 E
+     - ss
+     - 0.10%
+     - 0.22%
+     - 0.46%
+     - 7.9
+   * - the same
+     - INV_X1 A
+     - tt
+     - 0.08%
+     - 0.24%
+     - 0.61%
+     - 1.0
+   * - the same
+     - INV_X1 A
+     - ss
+     - 0.04%
+     - 0.09%
+     - 0.26%
+     - 1.0
 
-A tenth of the ramp alone leaves the 0.4 ns row at 20 ps, where INV_X1's light-load output edge is only a few steps long and its slew moves by 3.8%. Shorter windows move the energy of the falling output by 2 to 4%, because the inner nodes go on discharging, so the windows were kept. The chosen rule keeps every delay within 0.13% and every slew within 0.70% of the 1 ps run.
+The earlier rule missed the transition goal on E (0.71% at 0.4 ns and four loads, tt) and the energy goal on INV_X1 (1.67% of 2.03 fC at 0.1 ns and four loads, tt, 1.3 times its goal). Its 1.12% on E at ss lies on 0.72 fC and so inside the 0.01 fC floor. The load-only rule meets every goal and costs 0.77 to 0.80 of the earlier rule's time. ngspice's default chgtol of 1e-14 C is larger than any charge in these cells, so without ``chgtol=1e-18`` the first steps after each ramp corner lose several 1e-17 C.
+
+The second table is the test's survey, ``pytest -m survey tests/test_step_built.py``, of the characteriser as built (load-only rule and the early end of rising outputs below) on the extracted cells of this change. It gives each arc's worst figure as a share of its goal, 1.0 being the goal, with the grid point where it lies. It covers AOI221_SPLIT_X1's B and E arcs as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 24 24 24
+
+   * - Arc
+     - Corner
+     - Delay
+     - Transition
+     - Energy
+   * - AOI221_X1 B
+     - tt
+     - 0.19 (0.05 ns, 8, rise)
+     - 0.33 (0.1 ns, 8, rise)
+     - 0.37 (0.1 ns, 1, rise)
+   * - AOI221_X1 B
+     - ss
+     - 0.08 (0.1 ns, 8, rise)
+     - 0.22 (1.6 ns, 8, rise)
+     - 0.43 (1.6 ns, 1, rise)
+   * - AOI221_X1 E
+     - tt
+     - 0.43 (0.025 ns, 4, rise)
+     - 0.76 (0.4 ns, 4, rise)
+     - 0.63 (0.05 ns, 1, rise)
+   * - AOI221_X1 E
+     - ss
+     - 0.21 (0.025 ns, 4, rise)
+     - 0.45 (0.4 ns, 8, rise)
+     - 0.61 (0.025 ns, 1, rise)
+   * - INV_X1 A
+     - tt
+     - 0.12 (0.05 ns, 4, rise)
+     - 0.48 (0.025 ns, 4, rise)
+     - 0.55 (0.4 ns, 16, fall)
+   * - INV_X1 A
+     - ss
+     - 0.07 (0.025 ns, 8, rise)
+     - 0.18 (0.05 ns, 4, rise)
+     - 0.28 (0.4 ns, 8, fall)
+   * - AOI221_SPLIT_X1 B
+     - tt
+     - 0.21 (0.025 ns, 8, rise)
+     - 0.27 (0.05 ns, 8, rise)
+     - 0.42 (0.1 ns, 1, rise)
+   * - AOI221_SPLIT_X1 B
+     - ss
+     - 0.09 (0.025 ns, 8, rise)
+     - 0.15 (1.6 ns, 8, rise)
+     - 0.46 (1.6 ns, 1, rise)
+   * - AOI221_SPLIT_X1 E
+     - tt
+     - 0.33 (0.05 ns, 8, rise)
+     - 0.52 (0.4 ns, 8, rise)
+     - 0.45 (0.1 ns, 1, rise)
+   * - AOI221_SPLIT_X1 E
+     - ss
+     - 0.13 (0.1 ns, 8, rise)
+     - 0.21 (1.6 ns, 8, rise)
+     - 0.44 (0.1 ns, 1, rise)
+
+The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, which also holds the built Liberty's delay and transition to the characteriser's run at each point.
+
+The windows were studied on the same reference runs, by ending each edge once the output, after the input ramp, lies within 0.5% of its rail and taking off the load's charge as delivered by then. The third table gives the worst energy deviation from the full window, as a share of the energy goal, and the time of the characteriser's arc with and without the early end of rising outputs (CPU time in ngspice, six runs sharing the machine). The study used a script that was not committed, on the sources of this change before the early end was built in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 18 18 18
+
+   * - Arc
+     - Corner
+     - Rising output
+     - Falling output
+     - Time, full and early rise (s)
+   * - AOI221_X1 B
+     - tt
+     - 0.37
+     - 4.85
+     - 7.35, 6.14
+   * - AOI221_X1 B
+     - ss
+     - 0.44
+     - 3.21
+     - 7.42, 6.42
+   * - AOI221_X1 E
+     - tt
+     - 0.63
+     - 5.21
+     - 6.50, 5.27
+   * - AOI221_X1 E
+     - ss
+     - 0.62
+     - 2.99
+     - 6.73, 5.17
+   * - INV_X1 A
+     - tt
+     - 0.11
+     - 0.62
+     - 0.86, 0.59
+   * - INV_X1 A
+     - ss
+     - 0.11
+     - 0.60
+     - 0.86, 0.65
+
+A falling output of AOI221_X1 misses the energy goal by 3 to 5 times when its window ends early (4.9% at 0.1 ns and eight loads on B at tt, where the output is within 0.5% of ground at 1.23 ns of a 2.86 ns window), because the inner nodes of the stack go on drawing supply charge. The early end is therefore taken on rising outputs only, where it saves 13 to 23% of AOI221_X1's arc time and 24 to 31% of INV_X1's. Without the condition that the ramp has ended, INV_X1 missed the goal by up to 6.9 times at 1.6 ns, where its output reaches its rail before the input does.
 
 A flat stretch that ends on a breakpoint or on the stop time after a whole number of steps can end in a last step of a few ulps, which ngspice reports as 'Timestep too small' (design-review row C1). The extra femtosecond of the step limit keeps the steps off the deck's whole-picosecond times, and a window end that still lies on a whole number of steps is moved on by 1 ps. The stop times of the original finding name no run. On the deck of commit 694ef3e (AOI221_X1's A arc with B high, 0.025 ns and 16 unit loads, at tt) all 41 stop times from 5.600 to 5.640 ns in 1 ps steps ran clean both with a limit of exactly 2 ps and with 2.001 ps, so the abort was not reproduced there, and the guard was kept because it costs nothing.

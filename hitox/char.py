@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -44,15 +45,18 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SLEW_DERATE = SLEW_HIGH - SLEW_LOW
 
 START = 20e-12
-# step limit: a tenth of the input ramp or 4 ps a unit load, whichever is less, from 2 ps to 20 ps
-STEP_SHARE = 10
-STEP_PER_FANOUT = 4e-12
+# step limit: 3 ps a unit load, from 2 ps to 20 ps
+STEP_PER_FANOUT = 3e-12
 STEP_LEAST, STEP_MOST = 2e-12, 20e-12
+# ngspice's default chgtol of 1e-14 C exceeds every charge in these cells
+TRANSIENT_OPTIONS = (".options trtol=1 chgtol=1e-18",)
 # settling time of each edge, from an output resistance above any cell's
 SETTLE_OHMS = 25e3
 SETTLE_TAUS = 5
 SETTLE_LEAST = 1.0e-9
 SETTLED = 0.02
+# a rising output's window ends once it is this close to VDD after the ramp
+RISE_BAND = 0.005
 
 
 class CharError(RuntimeError):
@@ -159,15 +163,15 @@ def instance(cell, nodes):
     return f"xdut {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}"
 
 
-def step_limit(slew, fanout):
+def step_limit(fanout):
     """Step limit in whole picoseconds and 1 fs.
 
-    A light load gives a fast output edge even under a slow ramp, so the load bounds the step as
-    well as the ramp. A flat stretch that ends on a breakpoint or the stop time after a whole number
-    of steps can end in a last step of a few ulps, which ngspice reports as 'Timestep too small'.
-    The extra femtosecond keeps the steps off the whole-picosecond times of the deck.
+    The ramp needs no term of its own, because ngspice breaks at its corners. A flat stretch that
+    ends on a breakpoint or the stop time after a whole number of steps can end in a last step of a
+    few ulps, which ngspice reports as 'Timestep too small'. The extra femtosecond keeps the steps
+    off the whole-picosecond times of the deck.
     """
-    picoseconds = round(min(slew * 1e3 / STEP_SHARE, fanout * STEP_PER_FANOUT * 1e12))
+    picoseconds = round(fanout * STEP_PER_FANOUT * 1e12)
     return min(STEP_MOST, max(STEP_LEAST, picoseconds * 1e-12)) + 1e-15
 
 
@@ -205,7 +209,7 @@ class Point:
 def point(slew, fanout, unit_load):
     load = fanout * unit_load
     # whole picoseconds, so the deck's times and the stop check agree exactly
-    stop = window_end(START + slew * 1e-9, settle_time(load), step_limit(slew, fanout))
+    stop = window_end(START + slew * 1e-9, settle_time(load), step_limit(fanout))
     return Point(slew, fanout, load, START, stop)
 
 
@@ -230,7 +234,7 @@ def arc_deck(cell, pin, side, corner, points, options=()):
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     first = points[0]
     lines = [f"* hitox.char {cell.name} {pin} {state_name(side)} at {corner.name} (written by {GENERATOR})",
-             *models(corner, options),
+             *models(corner, (*TRANSIENT_OPTIONS, *options)),
              f".include {cell.netlist}",
              f".param slew={first.slew}n load={first.load:.6g} first={first.first:.6g} before=0 after={vdd}",
              f"vdd vdd 0 {vdd}",
@@ -245,24 +249,37 @@ def arc_deck(cell, pin, side, corner, points, options=()):
         for edge in EDGES:
             before, after = (0, vdd) if edge == "r" else (vdd, 0)
             lines += [f"alterparam slew={point.slew}n", f"alterparam load={point.load:.6g}",
-                      f"alterparam before={before:g}", f"alterparam after={after:g}", "reset"]
-            lines.append(f"tran {step_limit(point.slew, point.fanout) * 1e15:.0f}f {point.stop:.6g}")
+                      f"alterparam before={before:g}", f"alterparam after={after:g}", "reset", "delete all"]
             into = "rise" if output_rises(cell, pin, side, edge) else "fall"
+            if into == "rise":
+                # a falling output's inner nodes go on drawing supply charge after it arrives, so only a rise ends early
+                ramp_end = point.first + point.slew * 1e-9
+                lines.append(f"stop when time > {ramp_end:.6g} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
+            lines.append(f"tran {step_limit(point.fanout) * 1e15:.0f}f {point.stop:.6g}")
             trig = "rise" if edge == "r" else "fall"
             name = f"{edge}_{index}"
             lines.append(f"meas tran d{name} trig {source} val={half} {trig}=1 targ {out} val={half} {into}=1")
             begin, finish = (low, high) if into == "rise" else (high, low)
             lines.append(f"meas tran t{name} trig {out} val={begin} {into}=1 targ {out} val={finish} {into}=1")
-            lines.append(f"meas tran q{name} integ i(vdd) from={point.first:.6g} to={point.stop:.6g}")
-            lines.append(f"meas tran c{name} integ i(vin) from={point.first:.6g} to={point.stop:.6g}")
-            lines.append(f"meas tran y{name} find {out} at={point.stop - 1e-12:.6g}")
-            lines += [f"let tlast_{name} = time[length(time)-1]", f"print tlast_{name}"]
+            lines.append(f"meas tran q{name} integ i(vdd) from={point.first:.6g}")
+            lines.append(f"meas tran c{name} integ i(vin) from={point.first:.6g}")
+            lines += [f"let y{name} = {out}[length(time)-1]", f"print y{name}",
+                      f"let tlast_{name} = time[length(time)-1]", f"print tlast_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def stop_times(points):
-    return {f"tlast_{edge}_{index}": point.stop for index, point in enumerate(points) for edge in EDGES}
+def stop_times(cell, pin, side, points):
+    """Stop times of the falling outputs' transients, and the span in which each rising output's may halt."""
+    stops, halts = {}, {}
+    for index, point in enumerate(points):
+        for edge in EDGES:
+            name = f"tlast_{edge}_{index}"
+            if output_rises(cell, pin, side, edge):
+                halts[name] = (point.first + point.slew * 1e-9, point.stop)
+            else:
+                stops[name] = point.stop
+    return stops, halts
 
 
 def leakage_deck(cell, corner, options=()):
@@ -314,7 +331,8 @@ def run_task(task):
         figures = spice.run(task.folder, deck, need=need)
         return leakage_result(task.cell, task.corner, vectors, figures, task.folder)
     deck = arc_deck(task.cell, task.pin, task.side, task.corner, task.points, task.options)
-    figures = spice.run(task.folder, deck, stops=stop_times(task.points))
+    stops, halts = stop_times(task.cell, task.pin, task.side, task.points)
+    figures = spice.run(task.folder, deck, stops=stops, halts=halts)
     return arc_result(task, figures)
 
 
@@ -342,23 +360,26 @@ def arc_result(task, figures):
         entry = {}
         for edge in EDGES:
             rises = output_rises(cell, task.pin, task.side, edge)
-            names = [f"{prefix}{edge}_{index}" for prefix in "dtqcy"]
+            names = [f"{prefix}{edge}_{index}" for prefix in "dtqcy"] + [f"tlast_{edge}_{index}"]
             missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
             if missing:
                 raise CharError(f"{where}: {', '.join(missing)} not measured ({task.folder})")
-            delay, transition, supply, charge, final = (figures[name] for name in names)
+            delay, transition, supply, charge, final, last = (figures[name] for name in names)
+            at = f"at slew {point.slew} ns and load {point.load:.4g} F ({task.folder})"
             if abs(final / vdd - rises) > SETTLED:
-                raise CharError(f"{where}: output at {final:.4g} V has not settled "
-                                f"at slew {point.slew} ns and load {point.load:.4g} F ({task.folder})")
+                raise CharError(f"{where}: output at {final:.4g} V has not settled {at}")
+            if last < point.stop * (1 - 1e-6) and not (rises and final >= (1 - RISE_BAND) * vdd):
+                raise CharError(f"{where}: transient ended at {last:.6g} s with the output at {final:.4g} V, "
+                                f"short of its window and of VDD {at}")
             if delay <= 0 or transition <= 0:
-                raise CharError(f"{where}: non-positive delay or transition "
-                                f"at slew {point.slew} ns and load {point.load:.4g} F ({task.folder})")
+                raise CharError(f"{where}: non-positive delay or transition {at}")
             energy = -supply * vdd
             if rises:
-                energy -= point.load * vdd * vdd
+                # the load's charge as delivered by the window's end
+                energy -= point.load * final * vdd
             direction = "rise" if rises else "fall"
             entry[direction] = {"delay": delay * 1e9, "transition": transition / SLEW_DERATE * 1e9,
-                                "energy": energy, "input_charge": abs(charge), "window": point.window,
+                                "energy": energy, "input_charge": abs(charge), "window": last - point.first,
                                 "state": {**task.side, task.pin: 1 if edge == "r" else 0}}
         table.append(entry)
     return table
@@ -367,7 +388,9 @@ def arc_result(task, figures):
 def pool_map(tasks, jobs):
     if jobs <= 1 or len(tasks) <= 1:
         return [run_task(task) for task in tasks]
-    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
+    # fork from a process with threads (a pytest worker, say) can deadlock the child
+    context = multiprocessing.get_context("forkserver")
+    with ProcessPoolExecutor(min(jobs, len(tasks)), mp_context=context) as pool:
         return list(pool.map(run_task, tasks))
 
 
@@ -377,7 +400,7 @@ def unit_load(cell, folder, options=()):
     """INV_X1's input charge over swing on the nominal ramp with its output unloaded, at tt."""
     corner = CORNERS["tt"]
     slew = NOMINAL[0] * 1e-9
-    point = Point(NOMINAL[0], 0, 1e-18, START, window_end(START + slew, 2e-9 - slew, step_limit(NOMINAL[0], 0)))
+    point = Point(NOMINAL[0], 0, 1e-18, START, window_end(START + slew, 2e-9 - slew, step_limit(0)))
     pin = cell.inputs[0]
     task = Task("arc", cell, corner, Path(folder), pin, {}, [point], options)
     result = run_task(task)[0]
@@ -444,11 +467,6 @@ def table_lines(indent, group, template_name, points, values):
              f'{indent}  index_2 ("{loads}");', f"{indent}  values ( \\"] +
             [row + (", \\" if index < len(rows) - 1 else " \\") for index, row in enumerate(rows)] +
             [f"{indent}  );", f"{indent}}}"])
-
-
-def greatest(tables):
-    """Element-wise greatest of equal-length lists."""
-    return [max(values) for values in zip(*tables)]
 
 
 def pin_capacitance(arcs, pin, nominal, vdd):
@@ -592,7 +610,7 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--dir", type=Path, default=Path("build/char"))
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")

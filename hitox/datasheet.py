@@ -1,16 +1,15 @@
 import argparse
 import functools
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hitox import build, network, template
+from hitox import build, liberty, network, template
 from hitox.char import liberty_function
 from hitox.picture import render
-from hitox.views import verilog
+from hitox.rest import figure, section, table
 
 PROGRAM = "python -m hitox.datasheet"
 HOME = build.ROOT / "doc" / "datasheets"
@@ -22,16 +21,7 @@ DEFAULTS = {
     "pictures": "build/datasheets",
 }
 
-PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
-
-def figure(value, digits=4):
-    """A value to the given significant digits, never in exponent form."""
-    if value == 0:
-        return "0"
-    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
-    return f"{value:.{decimals}f}"
 
 
 def shown(path):
@@ -53,30 +43,10 @@ def generated_by(path):
 
 # liberty
 
-def scale(text, base, what, path):
-    """SI factor of a Liberty unit such as '1ns', '1pW' or (1,pf)."""
-    match = re.fullmatch(rf"([0-9.]+)\s*([fpnum]?){base}", text.strip(), re.IGNORECASE)
-    if not match:
-        raise ValueError(f"{path}: {what} {text!r} is not understood")
-    return float(match.group(1)) * PREFIXES[match.group(2).lower()]
-
-
 @dataclass
-class Corner:
-    name: str
-    path: Path
-    command: str
-    cells: dict
-    voltage: float
-    temperature: float
-    time: float
-    capacitance: float
-    power: float
-
-    def cell(self, name):
-        if name not in self.cells:
-            raise ValueError(f"{self.path}: no cell {name}")
-        return self.cells[name]
+class Corner(liberty.Library):
+    name: str = ""
+    command: str = ""
 
     @property
     def label(self):
@@ -84,60 +54,32 @@ class Corner:
 
 
 def read_corner(name, path):
-    path = Path(path)
-    library, cells = verilog.read_liberty(path)
-    command = generated_by(path)
-    units = {}
-    for attribute, base in (("time_unit", "s"), ("leakage_power_unit", "W")):
-        value = library.get(attribute)
-        if value is None:
-            raise ValueError(f"{path}: no {attribute}")
-        units[attribute] = scale(verilog.unquoted(value), base, attribute, path)
-    load_unit = library.get("capacitive_load_unit")
-    if not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise ValueError(f"{path}: no capacitive_load_unit of the form (1,pf)")
-    capacitance = float(load_unit[0]) * scale(f"1{verilog.unquoted(load_unit[1])}", "f", "capacitive_load_unit", path)
-    conditions = {}
-    for attribute in ("nom_voltage", "nom_temperature"):
-        if library.get(attribute) is None:
-            raise ValueError(f"{path}: no {attribute}")
-        conditions[attribute] = float(library.get(attribute))
-    return Corner(name, path, command, cells, conditions["nom_voltage"], conditions["nom_temperature"],
-                  units["time_unit"], capacitance, units["leakage_power_unit"])
-
-
-def liberty_pins(corner, name):
-    return {verilog.unquoted(pin.args[0]): pin for pin in corner.cell(name).get_groups("pin")}
-
-
-def at_point(table, slew, load):
-    """Value of a 2-D table at the grid point nearest the slew and load, with that point."""
-    slews = table.get_array("index_1")[0]
-    loads = table.get_array("index_2")[0]
-    row, column = verilog.nominal_point(table, load, slew)
-    return float(table.get_array("values")[row][column]), float(slews[row]), float(loads[column])
+    library = liberty.read(path)
+    return Corner(**vars(library), name=name, command=generated_by(path))
 
 
 def timing_rows(corner, name):
     """Delay and transition of every arc at the nominal grid point, in ps, with that point and the grid's size."""
-    load = verilog.nominal_load(corner.cells, corner.path)
-    slew = verilog.NOMINAL_SLEW * 1e-9 / corner.time
+    load = corner.nominal_load()
+    slew = corner.nominal_slew
     rows, points, shapes = [], set(), set()
-    for output, pin in liberty_pins(corner, name).items():
+    for output, pin in corner.pins(name).items():
         for timing in pin.get_groups("timing"):
-            related = verilog.unquoted(timing.get("related_pin"))
+            related = liberty.unquoted(timing.get("related_pin"))
             values = []
             for table_name in TIMING_TABLES:
                 tables = timing.get_groups(table_name)
                 if not tables:
                     raise ValueError(f"{corner.path}: {name} arc {related} to {output} has no {table_name}")
-                value, slew_point, load_point = at_point(tables[0], slew, load)
+                value, slew_point, load_point = liberty.lookup(
+                    tables[0], slew, load, f"{corner.path}: {name} arc {related} to {output} {table_name}")
                 values.append(figure(value * corner.time / 1e-12))
                 points.add((slew_point, load_point))
                 shapes.add(tables[0].get_array("values").shape)
             when = timing.get("when")
-            sense = verilog.unquoted(timing.get("timing_sense") or "").replace("_", " ")
-            rows.append([f"{related} to {output}", f"``{verilog.unquoted(when)}``" if when is not None else "", sense, *values])
+            sense = liberty.unquoted(timing.get("timing_sense") or "").replace("_", " ")
+            rows.append([f"{related} to {output}", f"``{liberty.unquoted(when)}``" if when is not None else "", sense,
+                         *values])
     if len(points) > 1:
         raise ValueError(f"{corner.path}: the tables of {name} lie on different grids, so no single grid point "
                          "can be stated")
@@ -156,7 +98,7 @@ def leakage(corner, name):
         when, value = group.get("when"), group.get("value")
         if value is None:
             raise ValueError(f"{corner.path}: a leakage_power group of {name} has no value")
-        states[f"``{verilog.unquoted(when)}``" if when is not None else "any"] = float(value) * corner.power / 1e-12
+        states[f"``{liberty.unquoted(when)}``" if when is not None else "any"] = float(value) * corner.power / 1e-12
     total = cell.get("cell_leakage_power")
     if total is None:
         raise ValueError(f"{corner.path}: {name} has no cell_leakage_power")
@@ -224,21 +166,6 @@ def site_width(folder, site):
 WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
 
 
-def table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule, *(line(row) for row in rows), rule, ""]
-
-
-def section(title):
-    return [title, "-" * len(title), ""]
-
-
 def picture_reference(pictures, name):
     return Path(os.path.relpath(Path(pictures).resolve() / f"{name}.png", HOME)).as_posix()
 
@@ -248,7 +175,7 @@ def check_liberty(name, recipe, area, corners):
         liberty_area = corner.cell(name).get("area")
         if liberty_area is None or abs(float(liberty_area) - area) > 1e-4:
             raise ValueError(f"{corner.path}: area of {name} is {liberty_area}, the LEF gives {area:g} um²")
-        functions = [verilog.unquoted(pin.get("function")) for pin in liberty_pins(corner, name).values()
+        functions = [liberty.unquoted(pin.get("function")) for pin in corner.pins(name).values()
                      if pin.get("function") is not None]
         if functions != [liberty_function(recipe.FUNCTION)]:
             raise ValueError(f"{corner.path}: function of {name} is {functions}, its recipe says {recipe.FUNCTION}")
@@ -259,11 +186,11 @@ def pins_section(name, macro, corners):
     for pin, (direction, use) in macro.pins.items():
         row = [pin, direction, use]
         for corner in corners:
-            found = liberty_pins(corner, name).get(pin)
+            found = corner.pins(name).get(pin)
             if found is None and use == "signal":
                 raise ValueError(f"{corner.path}: {name} has no pin {pin}")
-            if found is not None and verilog.unquoted(found.get("direction")) != direction:
-                raise ValueError(f"{corner.path}: pin {pin} of {name} is {verilog.unquoted(found.get('direction'))}, "
+            if found is not None and liberty.unquoted(found.get("direction")) != direction:
+                raise ValueError(f"{corner.path}: pin {pin} of {name} is {liberty.unquoted(found.get('direction'))}, "
                                  f"the LEF says {direction}")
             value = found.get("capacitance") if found is not None else None
             row.append(figure(float(value) * corner.capacitance / 1e-15) if value is not None else "")
@@ -289,11 +216,11 @@ def timing_section(name, recipe, corners):
     if not any(row[1] for row in rows):
         header.pop(1)
         rows = [[row[0], *row[2:]] for row in rows]
-    fanout = verilog.NOMINAL_FANOUT
+    fanout = liberty.NOMINAL_FANOUT
     lines = section("Timing")
     lines += [f"Delays and output transitions are given at {typical.label} for the grid point nearest "
-              f"{verilog.NOMINAL_SLEW:g} ns input transition and a load of "
-              f"{WORDS[fanout] if fanout < len(WORDS) else fanout} {verilog.UNIT_CELL} inputs "
+              f"{liberty.NOMINAL_SLEW:g} ns input transition and a load of "
+              f"{WORDS[fanout] if fanout < len(WORDS) else fanout} {liberty.UNIT_CELL} inputs "
               f"({figure(load * typical.capacitance / 1e-15)} fF). That point lies at "
               f"{point[0] * typical.time / 1e-9:g} ns and {figure(point[1] * typical.capacitance / 1e-15)} fF. "
               "Times are in ps, and rise and fall name the edge of the output.", ""]
@@ -475,8 +402,8 @@ def leakage_section(name, corners):
     return lines + table(["State", typical.label, slow.label], rows)
 
 
-def page(name, command, liberty, lef, gds, pictures):
-    """The datasheet of one cell as reST; liberty() returns the typical and slow corners."""
+def page(name, command, read_corners, lef, gds, pictures):
+    """The datasheet of one cell as reST; read_corners() returns the typical and slow corners."""
     recipe = build.recipe(name)
     macro = read_macro(lef, name)
     site_path, site_command, pitch = site_width(lef, macro.site)
@@ -494,7 +421,7 @@ def page(name, command, liberty, lef, gds, pictures):
         summary = (f"{name} is a physical-only cell without logic, timing or leakage figures. Its size and area "
                    f"are taken from the LEF view on the {pitch:g} um site.")
     else:
-        corners = liberty()
+        corners = read_corners()
         check_liberty(name, recipe, area, corners)
         outputs = [pin for pin, direction in recipe.PINS.items() if direction == "OUTPUT"]
         if len(outputs) != 1:
@@ -555,11 +482,11 @@ def main(argv=None):
     parser.add_argument("--pictures", default=DEFAULTS["pictures"], help="folder for CELL.png")
     args = parser.parse_args(argv)
 
-    liberty = functools.cache(lambda: (read_corner("tt", args.tt), read_corner("ss", args.ss)))
+    read_corners = functools.cache(lambda: (read_corner("tt", args.tt), read_corner("ss", args.ss)))
     out = Path(args.out)
     try:
         for name in args.cells:
-            text = page(name, page_command(name, args), liberty, args.lef, args.gds, args.pictures)
+            text = page(name, page_command(name, args), read_corners, args.lef, args.gds, args.pictures)
             render(Path(args.gds) / f"{name}.gds", Path(args.pictures) / f"{name}.png", name)
             out.mkdir(parents=True, exist_ok=True)
             (out / f"{name}.rst").write_text(text)

@@ -248,11 +248,11 @@ def search(text, mode, fold=1, fingers=None, split=(), order=None, jobs=None):
         if sorted(order) != wanted:
             raise ExpressionError(f"order {' '.join(order)} is not a sequence of the columns {' '.join(wanted)}")
 
-    jobs = max(1, min(jobs or os.cpu_count(), len(pairs)))
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(pairs)))
     if jobs == 1:
         found = [_orders_of(pair, order) for pair in pairs]
     else:
-        with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("forkserver")) as pool:
             found = list(pool.map(_orders_of, pairs, itertools.repeat(order)))
 
     ranked = {}
@@ -334,7 +334,7 @@ def main(argv=None):
     parser.add_argument("--fingers", action="append", default=[], help="n:GATE=COUNT or p:GATE=COUNT")
     parser.add_argument("--split", action="append", default=[], help="input split into two parallel halves")
     parser.add_argument("--order", help='one gate sequence to evaluate, as "A B D C"')
-    parser.add_argument("--jobs", default=str(os.cpu_count()), help="worker processes, one a core by default")
+    parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))), help="worker processes, one a core by default")
     try:
         args = parser.parse_args(argv)
         if args.mode not in MODES:

@@ -21,6 +21,10 @@ NONFINITE = re.compile(r"^\s*([A-Za-z_][\w.#()\[\]:]*)\s*=\s*[-+]?(?:inf|nan)\b"
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*(\S+)", re.IGNORECASE)
 
+# a transient that meets its stop condition prints the first line, then the second
+CONDITION_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
+INTERRUPTED = re.compile(r"^\s*tran simulation interrupted\s*$", re.IGNORECASE)
+
 # ngspice names the measurement in both lines of a failed meas
 MEAS_ERROR = re.compile(r"^\s*error:\s*measure\s+(\S+)", re.IGNORECASE)
 MEAS_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!\s*$", re.IGNORECASE)
@@ -88,11 +92,27 @@ def stop_time(deck):
     return spice_number(stops[0])
 
 
-def read_log(text, allow_fail=()):
-    """Figures printed as 'name = number' and the reasons the log is not clean."""
+def read_log(text, allow_fail=(), halts=False):
+    """Figures printed as 'name = number' and the reasons the log is not clean.
+
+    With halts, a transient interrupted right after its stop condition was met is clean, and the
+    count of such halts is the figure '#halts'. Any other interruption is a problem.
+    """
     allowed = {name.lower() for name in allow_fail}
     figures, problems = {}, []
+    met, halted = False, 0
     for line in text.splitlines():
+        if halts and CONDITION_MET.match(line):
+            met = True
+            continue
+        if halts and met and INTERRUPTED.match(line):
+            met, halted = False, halted + 1
+            continue
+        # ngspice reports the pause through the session's last error message where one is pending,
+        # such as the op's 'Too many iterations without convergence' before gmin stepping
+        if met and line.strip() and not line.strip().lower().startswith("doanalyses:"):
+            problems.append(f"stop condition met but the transient was not interrupted: {line.strip()}")
+            met = False
         measure = MEAS_ERROR.match(line) or MEAS_FAILED.match(line)
         if measure:
             name = measure.group(1).lower()
@@ -111,6 +131,10 @@ def read_log(text, allow_fail=()):
             if name in figures:
                 problems.append(f"figure {name} printed twice")
             figures[name] = value
+    if met:
+        problems.append("stop condition met at the end of the log")
+    if halts:
+        figures["#halts"] = halted
     return figures, problems
 
 
@@ -121,11 +145,13 @@ def check_stop(folder, figures, tstop):
         raise SpiceError(folder, f"transient stopped at {figures['tlast']:g} s, not at {tstop:g} s")
 
 
-def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None):
+def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None, halts=None):
     """Run a deck (text, or the Path of a deck file) in folder and return its printed figures.
 
     A deck with several transients gives stops, the stop time of each under the name of the
-    figure that prints its last time point.
+    figure that prints its last time point. A transient with a stop condition is named in halts
+    with the span (after, stop) in which it must end; exactly as many of them end before their
+    stop time as the log shows halts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -134,7 +160,7 @@ def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None):
     text = deck.read_text() if isinstance(deck, Path) else deck
     try:
         text = one_thread(text)
-        if tstop is None and stops is None:
+        if tstop is None and stops is None and halts is None:
             tstop = stop_time(text)
     except ValueError as error:
         raise SpiceError(folder, str(error)) from None
@@ -155,7 +181,7 @@ def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None):
     log = result.stdout + result.stderr
     (folder / LOG).write_text(log)
 
-    figures, problems = read_log(log, allow_fail)
+    figures, problems = read_log(log, allow_fail, halts=bool(halts))
     if result.returncode != 0:
         problems.insert(0, f"ngspice exited with status {result.returncode}")
     if problems:
@@ -167,6 +193,17 @@ def run(folder, deck, *, allow_fail=(), need=(), tstop=None, stops=None):
             raise SpiceError(folder, f"transient deck printed no {name}")
         if not math.isclose(figures[name.lower()], stop, rel_tol=1e-6):
             raise SpiceError(folder, f"transient {name} stopped at {figures[name.lower()]:g} s, not at {stop:g} s")
+    early = 0
+    for name, (after, stop) in (halts or {}).items():
+        if name.lower() not in figures:
+            raise SpiceError(folder, f"transient deck printed no {name}")
+        last = figures[name.lower()]
+        if not after < last or not (last < stop or math.isclose(last, stop, rel_tol=1e-6)):
+            raise SpiceError(folder, f"transient {name} stopped at {last:g} s, outside ({after:g} s, {stop:g} s]")
+        early += not math.isclose(last, stop, rel_tol=1e-6)
+    if halts and early != figures["#halts"]:
+        raise SpiceError(folder, f"{early} transients ended before their stop time, where the log shows "
+                                 f"{figures['#halts']} halts at a stop condition")
 
     missing = [name for name in need if name.lower() not in figures]
     if missing:

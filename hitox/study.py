@@ -6,9 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from hitox import char, spice
-from hitox.datasheet import figure, scale, table
-from hitox.views import verilog
+from hitox import char, liberty, spice
+from hitox.rest import figure, table
 
 GENERATOR = "python -m hitox.study"
 SOURCE, MOVED = "AOI221_SPLIT_X1", "AOI221_MOVED"
@@ -155,52 +154,29 @@ def measure(cell, corner, unit, folder, jobs):
 
 # liberty
 
-def library_value(library, attribute, path):
-    value = library.get(attribute)
-    if value is None:
-        raise StudyError(f"{path}: no {attribute}")
-    return value
-
-
-def nominal_entry(table, time, capacitance, load, where):
+def nominal_entry(library, table, load, where):
     """Value of a table at 0.1 ns and the given load in F, both of which must be grid points."""
-    if table.get("index_1") is None or table.get("index_2") is None or table.get("values") is None:
-        raise StudyError(f"{where}: the table lacks index_1, index_2 or values")
-    slews = [float(value) * time for value in table.get_array("index_1")[0]]
-    loads = [float(value) * capacitance for value in table.get_array("index_2")[0]]
-    values = table.get_array("values")
-    if values.shape != (len(slews), len(loads)):
-        raise StudyError(f"{where}: {values.shape[0]} by {values.shape[1]} values on a "
-                         f"{len(slews)} by {len(loads)} grid")
-    rows = [index for index, slew in enumerate(slews) if math.isclose(slew, char.NOMINAL[0] * 1e-9, rel_tol=1e-6)]
-    columns = [index for index, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-3)]
-    if len(rows) != 1 or len(columns) != 1:
+    slew = char.NOMINAL[0] * 1e-9
+    try:
+        value, slew_point, load_point = liberty.lookup(table, slew / library.time, load / library.capacitance, where)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    if not (math.isclose(slew_point * library.time, slew, rel_tol=1e-6)
+            and math.isclose(load_point * library.capacitance, load, rel_tol=1e-3)):
         raise StudyError(f"{where}: no grid point at {char.NOMINAL[0]:g} ns and {load * 1e15:.4g} fF")
-    return float(values[rows[0]][columns[0]])
+    return value
 
 
 def liberty_figures(path, name, corner, load):
     """The study's figures of a cell as a Liberty file gives them, at the nominal slew and the load in F."""
     try:
-        library, cells = verilog.read_liberty(path)
+        library = liberty.read(path)
+        cell, pins = library.cell(name), library.pins(name)
     except ValueError as error:
         raise StudyError(str(error)) from None
-    time = scale(verilog.unquoted(library_value(library, "time_unit", path)), "s", "time_unit", path)
-    power = scale(verilog.unquoted(library_value(library, "leakage_power_unit", path)), "W",
-                  "leakage_power_unit", path)
-    unit = library_value(library, "capacitive_load_unit", path)
-    if not isinstance(unit, list) or len(unit) != 2:
-        raise StudyError(f"{path}: no capacitive_load_unit of the form (1,pf)")
-    capacitance = float(unit[0]) * scale(f"1{verilog.unquoted(unit[1])}", "f", "capacitive_load_unit", path)
-    voltage = float(library_value(library, "nom_voltage", path))
-    temperature = float(library_value(library, "nom_temperature", path))
-    if not (math.isclose(voltage, corner.vdd) and math.isclose(temperature, corner.temperature)):
-        raise StudyError(f"{path}: nominal {voltage:g} V and {temperature:g} C, where {corner.name} is "
-                         f"{corner.vdd:g} V and {corner.temperature:g} C")
-    if name not in cells:
-        raise StudyError(f"{path}: no cell {name}")
-    cell = cells[name]
-    pins = {verilog.unquoted(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    if not (math.isclose(library.voltage, corner.vdd) and math.isclose(library.temperature, corner.temperature)):
+        raise StudyError(f"{path}: nominal {library.voltage:g} V and {library.temperature:g} C, where {corner.name} "
+                         f"is {corner.vdd:g} V and {corner.temperature:g} C")
     where = f"{path}: {name}"
 
     figures = {}
@@ -211,25 +187,25 @@ def liberty_figures(path, name, corner, load):
         if pin not in pins:
             raise StudyError(f"{where} has no pin {pin}")
         timings = [timing for timing in outputs[0].get_groups("timing")
-                   if verilog.unquoted(timing.get("related_pin")) == pin and timing.get("when") is None]
+                   if liberty.unquoted(timing.get("related_pin")) == pin and timing.get("when") is None]
         if len(timings) != 1:
             raise StudyError(f"{where} has {len(timings)} timing groups of pin {pin} without when, where one must")
         tables = timings[0].get_groups(f"cell_{edge}")
         if len(tables) != 1:
             raise StudyError(f"{where} has {len(tables)} cell_{edge} tables of pin {pin}, where one must")
-        value = nominal_entry(tables[0], time, capacitance, load, f"{where} cell_{edge} of {pin}")
-        figures[f"{pin} {edge}"] = value * time / 1e-12
+        value = nominal_entry(library, tables[0], load, f"{where} cell_{edge} of {pin}")
+        figures[f"{pin} {edge}"] = value * library.time / 1e-12
 
     if pins["E"].get("capacitance") is None:
         raise StudyError(f"{where} pin E has no capacitance")
-    figures["capacitance"] = float(pins["E"]["capacitance"]) * capacitance / 1e-15
+    figures["capacitance"] = float(pins["E"]["capacitance"]) * library.capacitance / 1e-15
 
     state = char.when(ONLY_E)
     values = [group.get("value") for group in cell.get_groups("leakage_power")
-              if verilog.unquoted(group.get("when")) == state]
+              if liberty.unquoted(group.get("when")) == state]
     if len(values) != 1 or values[0] is None:
         raise StudyError(f"{where} has {len(values)} leakage_power groups with a value when {state}, where one must")
-    figures["leakage"] = float(values[0]) * power / 1e-12
+    figures["leakage"] = float(values[0]) * library.power / 1e-12
     return checked(figures, where)
 
 
@@ -284,7 +260,7 @@ def write_moved(netlist, out):
 def gain(args):
     netlist = write_moved(args.netlists / f"{SOURCE}.spice", args.dir / f"{MOVED}.spice")
     cell = moved_cell(args.netlists, netlist)
-    inverter = char.load_cell(verilog.UNIT_CELL, args.netlists)
+    inverter = char.load_cell(liberty.UNIT_CELL, args.netlists)
     unit = char.unit_load(inverter, args.dir / "unit_load")
     load = char.NOMINAL[1] * unit
 
@@ -314,7 +290,7 @@ def main(argv=None):
     study.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     study.add_argument("--liberty", type=Path, default=Path("lib"), help="folder of the committed Liberty files")
     study.add_argument("--dir", type=Path, default=Path("build/study"))
-    study.add_argument("--jobs", type=int, default=os.cpu_count())
+    study.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     study.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     if args.command == "gain" and args.jobs < 1:

@@ -41,6 +41,39 @@ def test_pin_between_metal1_tracks_is_not_reached(frame):
     assert access.access_points([box(0.72, 5.25, 0.29, 0.29)], frame) == []
 
 
+def landing(frame, left, right, bottom, top):
+    """Metal1 around the Via1 on the crossing (0.72, 5.04), given its enclosure on each side."""
+    half = frame.rule("v1_a") / 2
+    return (round(0.72 - half - left, 6), round(5.04 - half - bottom, 6), round(0.72 + half + right, 6), round(5.04 + half + top, 6))
+
+
+# enclosure of 0.01 on every side and 0.05 on two opposite sides, one 5 nm step either way
+@pytest.mark.parametrize("left, right, bottom, top, reached", [
+    (0.01, 0.015, 0.05, 0.05, True),
+    (0.015, 0.01, 0.05, 0.05, True),
+    (0.005, 0.015, 0.05, 0.05, False),
+    (0.015, 0.005, 0.05, 0.05, False),
+    (0.05, 0.05, 0.01, 0.015, True),
+    (0.05, 0.05, 0.015, 0.01, True),
+    (0.05, 0.05, 0.005, 0.015, False),
+    (0.05, 0.05, 0.015, 0.005, False),
+    (0.01, 0.01, 0.05, 0.055, True),
+    (0.01, 0.01, 0.055, 0.05, True),
+    (0.01, 0.01, 0.045, 0.055, False),
+    (0.01, 0.01, 0.055, 0.045, False),
+    (0.05, 0.055, 0.01, 0.01, True),
+    (0.055, 0.05, 0.01, 0.01, True),
+    (0.045, 0.055, 0.01, 0.01, False),
+    (0.055, 0.045, 0.01, 0.01, False),
+], ids=["left side at limit", "right side at limit", "left side short", "right side short",
+        "bottom side at limit", "top side at limit", "bottom side short", "top side short",
+        "bottom cap at limit", "top cap at limit", "bottom cap short", "top cap short",
+        "left cap at limit", "right cap at limit", "left cap short", "right cap short"])
+def test_enclosure_one_grid_step_either_side_of_the_limit(frame, left, right, bottom, top, reached):
+    rect = landing(frame, left, right, bottom, top)
+    assert access.access_points([rect], frame) == ([(0.72, 5.04)] if reached else [])
+
+
 def test_every_signal_pin_of_the_library_is_reached(frame):
     for name in build.LIBRARY:
         text = (ROOT / "lef" / f"{name}.lef").read_text()

@@ -85,6 +85,17 @@ def test_pin_capacitance_takes_the_greatest_state(order):
     assert fall == pytest.approx(3.3e-15 / 3.3, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("nominal", [1, 0])
+def test_pin_capacitance_is_read_at_the_nominal_point(nominal):
+    # the other entry holds the greater charges, so neither the first entry nor the greatest over entries passes
+    other = {"rise": edge(0.05, charge=4.0e-15), "fall": edge(0.05, charge=3.6e-15)}
+    point = {"rise": edge(0.1, charge=3.0e-15), "fall": edge(0.1, charge=2.4e-15)}
+    entries = (other, point) if nominal == 1 else (point, other)
+    rise, fall = char.pin_capacitance([(("A", {}, "negative_unate"), entries)], "A", nominal, 3.3)
+    assert rise == pytest.approx(2.4e-15 / 3.3, rel=1e-9, abs=0)
+    assert fall == pytest.approx(3.0e-15 / 3.3, rel=1e-9, abs=0)
+
+
 def test_nominal_point_is_the_grid_point_at_a_tenth_of_a_nanosecond_and_four_loads():
     points = char.grid(2.7e-15)
     point = points[char.nominal_index(points)]
@@ -162,7 +173,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_no_window_ends_on_a_whole_number_of_steps():
     for unit in (2.7e-15, 2.734e-15, 2.73331e-15, 2.0e-15 + 1e-18):
         for point in char.grid(unit):
-            step = char.step_limit(point.slew, point.fanout)
+            step = char.step_limit(point.fanout)
             end, start = point.stop, point.first + point.slew * 1e-9
             assert abs(end * 1e12 - round(end * 1e12)) < 1e-6
             assert not char.on_step(end - start, step) and not char.on_step(end, step)
@@ -174,12 +185,45 @@ def test_window_end_moves_off_a_whole_number_of_steps():
     assert char.window_end(0.0, 2000e-12, step) == pytest.approx(2000e-12, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("slew, fanout, step", [
-    (0.025, 16, 2), (0.05, 16, 5), (0.1, 16, 10), (0.4, 16, 20), (1.6, 16, 20),
-    (1.6, 1, 4), (1.6, 2, 8), (0.4, 4, 16), (0.1, 1, 4), (0.1, 0, 2), (0.025, 1, 2),
+def test_window_end_keeps_off_a_whole_number_of_steps_from_zero():
+    # 2001 ps after the ramp's end is clear of the step, but 2001 ps from zero is 1000 steps of 2.001 ps
+    step = 2.001e-12
+    assert char.window_end(120e-12, 1881e-12, step) == pytest.approx(2002e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("steps, held", [(3, True), (2.9989, False), (3.0011, False), (1000.0009, True)])
+def test_on_step_rounds_to_the_nearest_whole_number_of_steps(steps, held):
+    step = 2.001e-12
+    assert char.on_step(steps * step, step) is held
+    assert char.on_step(3 * step - 1e-18, step)
+
+
+@pytest.mark.parametrize("fanout, step", [
+    (0, 2), (1, 3), (2, 6), (4, 12), (6, 18), (7, 20), (8, 20), (16, 20),
 ])
-def test_step_limit_follows_the_ramp_and_the_load_within_its_bounds(slew, fanout, step):
-    assert char.step_limit(slew, fanout) == pytest.approx(step * 1e-12 + 1e-15, abs=1e-20)
+def test_step_limit_follows_the_load_within_its_bounds(fanout, step):
+    assert char.step_limit(fanout) == pytest.approx(step * 1e-12 + 1e-15, abs=1e-20)
+
+
+def test_every_arc_transient_runs_with_the_tight_charge_tolerance():
+    points = char.grid(2.734e-15)
+    deck = char.arc_deck(inverter(), "A", {}, char.CORNERS["tt"], points[:2])
+    lines = deck.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".include"))
+    options = [line for line in lines[:first] if line.startswith(".options")]
+    assert options == [".options trtol=1 chgtol=1e-18"]
+    steps = [line.split()[1] for line in lines if line.startswith("tran ")]
+    assert steps == ["3001f", "3001f", "6001f", "6001f"]
+
+
+def test_only_a_rising_output_halts_and_only_after_the_ramp():
+    points = char.grid(2.734e-15)
+    lines = char.arc_deck(inverter(), "A", {}, char.CORNERS["tt"], points[:2]).splitlines()
+    before = [lines[index - 1] for index, line in enumerate(lines) if line.startswith("tran ")]
+    # the input rises first (Y falls), then falls (Y rises), at each point
+    assert before == ["delete all", "stop when time > 4.5e-11 when v(y) > 3.2835"] * 2
+    cleared = [lines[index - 2] for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert cleared[1::2] == ["delete all"] * 2
 
 
 # settled start of every edge
@@ -202,7 +246,8 @@ def test_inner_nodes_start_at_the_operating_point_of_the_vector_before_the_edge(
         if line.startswith("tran "):
             edge = "r" if len([text for text in lines if text.startswith("tran ")]) == 1 else "f"
             lines += [f"meas tran start_{node}_{edge} find v(xdut.{node}) at=0" for node in ("p1", "p2", "n1")]
-    transient = char.spice.run(tmp_path / "arc", "\n".join(lines), stops=char.stop_times([point]))
+    stops, halts = char.stop_times(cell, "B", side, [point])
+    transient = char.spice.run(tmp_path / "arc", "\n".join(lines), stops=stops, halts=halts)
 
     operating = "\n".join([
         "* AOI221_X1 with A and B high, C, D and E low",

@@ -27,7 +27,9 @@ def task(folder=Path("run")):
 def measured(**changes):
     """Figures of one settled point: the input rises (r) and Y falls, the input falls (f) and Y rises."""
     figures = {"dr_0": 140e-12, "tr_0": 150e-12, "qr_0": 2.0e-15, "cr_0": -9.0e-15, "yr_0": 0.0,
-               "df_0": 110e-12, "tf_0": 120e-12, "qf_0": -43.4e-15, "cf_0": 9.1e-15, "yf_0": VDD}
+               "tlast_r_0": POINT.stop,
+               "df_0": 110e-12, "tf_0": 120e-12, "qf_0": -43.4e-15, "cf_0": 9.1e-15, "yf_0": VDD,
+               "tlast_f_0": POINT.stop}
     figures.update(changes)
     return figures
 
@@ -197,3 +199,31 @@ def test_leakage_of_a_side_state_comes_off_its_own_edge():
 def test_state_without_leakage_fails():
     with pytest.raises(CharError, match="leakage states match"):
         char.subtract_leakage(leaky_table(), [({"A": 0}, 0.15e-12)])
+
+
+# rising output ended at its stop condition
+
+HALT = POINT.first + 0.9e-9
+
+
+@pytest.mark.parametrize("share, passes", [(0.9951, True), (0.9949, False)])
+def test_early_rise_must_end_within_half_a_percent_of_vdd(share, passes):
+    figures = measured(yf_0=share * VDD, tlast_f_0=HALT)
+    if passes:
+        entry, = char.arc_result(task(), figures)
+        assert entry["rise"]["window"] == near(0.9e-9)
+        assert entry["fall"]["window"] == near(1.5e-9)
+    else:
+        with pytest.raises(CharError, match="short of its window"):
+            char.arc_result(task(), figures)
+
+
+def test_falling_output_may_not_end_early():
+    with pytest.raises(CharError, match="short of its window"):
+        char.arc_result(task(), measured(tlast_r_0=HALT))
+
+
+def test_early_rise_takes_off_the_load_charge_delivered_by_its_end():
+    entry, = char.arc_result(task(), measured(yf_0=0.996 * VDD, tlast_f_0=HALT))
+    assert entry["rise"]["energy"] == near(43.4e-15 * VDD - LOAD * 0.996 * VDD * VDD)
+    assert entry["fall"]["energy"] == near(-2.0e-15 * VDD)

@@ -4,8 +4,7 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from hitox import build, datasheet, network
-from hitox.views import verilog
+from hitox import build, datasheet, liberty, network
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib" / "hitox33_tt_3p30V_25C.lib"
@@ -95,21 +94,6 @@ def test_missing_gds_fails_page(tmp_path, capsys):
     assert not (tmp_path / "pages" / "INV_X1.rst").exists()
 
 
-@pytest.mark.parametrize("index, target, expected", [
-    ([0.025, 0.06, 0.15, 0.4], 0.1, 0.15),
-    ([0.4, 0.15, 0.06, 0.025], 0.1, 0.15),
-    ([0.025, 0.08, 0.3, 0.4], 0.1, 0.08),
-    ([0.4, 0.3, 0.08, 0.025], 0.1, 0.08),
-])
-def test_nearest_grid_point(index, target, expected):
-    assert index[verilog.nearest(index, target)] == expected
-
-
-def test_nearest_grid_point_needs_positive_values():
-    with pytest.raises(ValueError, match="must be positive"):
-        verilog.nearest([0, 0.1], 0.1)
-
-
 @pytest.mark.parametrize("function, pairs", [
     ("!(A&B|C&D|E)", [("A", "B"), ("C", "D")]),
     ("!(D&C|E)", [("D", "C")]),
@@ -123,8 +107,7 @@ def test_series_stacks_name_the_input_nearest_y_first(function, pairs):
 # pull-up order against a reference cell
 
 def case_corner(path):
-    _, cells = verilog.read_liberty(path)
-    return datasheet.Corner("tt", path, "", cells, 3.3, 25.0, 1e-9, 1e-12, 1e-12)
+    return datasheet.Corner(**vars(liberty.read(path)), name="tt")
 
 
 def split_recipe(**changes):

@@ -12,13 +12,16 @@ AOI22 = "A*B + C*D"
 AOI221 = "A*B + C*D + E"
 PLAN_FOLDING = {("n", "E"): 1}
 
+# the two cores of the CI machine, because euler.search starts one worker a core by default
+JOBS = 2
+
 
 def least(text, mode, **options):
-    return euler.search(text, mode, **options).breaks
+    return euler.search(text, mode, jobs=JOBS, **options).breaks
 
 
 def breaks_of(text, mode, order, **options):
-    return euler.search(text, mode, order=order.split(), **options).breaks
+    return euler.search(text, mode, order=order.split(), jobs=JOBS, **options).breaks
 
 
 # claims of the chapter
@@ -37,7 +40,7 @@ def test_aoi221_keeps_one_break_in_every_chapter_order():
 # free mode
 
 def test_aoi221_free_mode_moves_e_to_the_middle():
-    result = euler.search(AOI221, "free")
+    result = euler.search(AOI221, "free", jobs=JOBS)
     assert result.breaks == 0
     assert breaks_of(AOI221, "free", "A B E C D") == 0
     assert result.best.order == ("A", "B", "E", "C", "D")
@@ -71,7 +74,7 @@ def test_folding_by_two_keeps_the_counts():
 
 
 def test_planned_aoi221_x1_folding_has_exactly_one_break():
-    result = euler.search(AOI221, "chapter", fold=2, fingers=PLAN_FOLDING)
+    result = euler.search(AOI221, "chapter", fold=2, fingers=PLAN_FOLDING, jobs=JOBS)
     assert result.breaks == 1
     assert len(result.best.order) == 10
     assert [column.n for column in result.best.columns].count(None) == 1
@@ -80,7 +83,7 @@ def test_planned_aoi221_x1_folding_has_exactly_one_break():
 def test_planned_folding_needs_no_split_in_the_free_mode():
     order = "A B B A E D C C D E"
     assert breaks_of(AOI221, "free", order, fold=2, fingers=PLAN_FOLDING) == 0
-    columns = euler.search(AOI221, "free", fold=2, fingers=PLAN_FOLDING, order=order.split()).best.columns
+    columns = euler.search(AOI221, "free", fold=2, fingers=PLAN_FOLDING, order=order.split(), jobs=JOBS).best.columns
     assert columns[-1].n is None
 
 
@@ -101,7 +104,7 @@ SPLIT_FOLDING = {("n", "E1"): 1, ("n", "E2"): 1, ("p", "E1"): 1, ("p", "E2"): 1}
 ])
 def test_break_table(split, folding, mode, breaks, first, orders):
     fold = 2 if folding else 1
-    result = euler.search(AOI221, mode, fold=fold, fingers=folding, split=split, jobs=2)
+    result = euler.search(AOI221, mode, fold=fold, fingers=folding, split=split, jobs=JOBS)
     assert (result.breaks, " ".join(result.best.order), len(result.orders)) == (breaks, first, orders)
 
 
@@ -166,7 +169,7 @@ def test_rank_ties_fall_back_to_written_order():
 
 
 def test_every_listed_order_reaches_the_least():
-    result = euler.search(AOI221, "chapter")
+    result = euler.search(AOI221, "chapter", jobs=JOBS)
     for item in result.orders[:6]:
         assert breaks_of(AOI221, "chapter", " ".join(item.order)) == result.breaks
 
@@ -180,9 +183,9 @@ def test_worker_count_does_not_change_the_result():
 
 def test_order_that_is_not_the_columns_is_refused():
     with pytest.raises(nets.ExpressionError, match="not a sequence"):
-        euler.search(AOI22, "chapter", order="A B C".split())
+        euler.search(AOI22, "chapter", order="A B C".split(), jobs=JOBS)
     with pytest.raises(nets.ExpressionError, match="not a sequence"):
-        euler.search(AOI22, "chapter", order="A B C C".split())
+        euler.search(AOI22, "chapter", order="A B C C".split(), jobs=JOBS)
 
 
 # second method: plain permutation search on hand-written networks
@@ -275,6 +278,8 @@ def test_plain_search_finds_the_chapter_break_of_aoi221():
 # command line
 
 def run(*args):
+    if "--jobs" not in args:
+        args = (*args, "--jobs", str(JOBS))
     return subprocess.run([sys.executable, "-m", "hitox.euler", *args], capture_output=True, text=True)
 
 

@@ -184,3 +184,59 @@ def test_garbled_figure_is_not_read():
 def test_figure_printed_twice_is_a_problem():
     figures, problems = spice.read_log("half = 1\nhalf = 2\n")
     assert problems == ["figure half printed twice"]
+
+
+# transients that halt at their stop condition
+
+HALTING = (CASES / "spice_stop_when.sp").read_text().replace("let tlast", "let tlast_h").replace("print tlast", "print tlast_h")
+
+
+def test_declared_halt_is_clean(tmp_path):
+    figures = spice.run(tmp_path, HALTING, halts={"tlast_h": (0.5e-9, 2e-9)})
+    assert 1e-9 < figures["tlast_h"] < 1.01e-9
+    assert figures["#halts"] == 1
+
+
+def test_undeclared_halt_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="interrupted"):
+        spice.run(tmp_path, HALTING, stops={"tlast_h": 2e-9})
+
+
+@pytest.mark.parametrize("after, stop", [(1.01e-9, 2e-9), (0.5e-9, 0.99e-9)])
+def test_halt_outside_its_span_raises(tmp_path, after, stop):
+    with pytest.raises(spice.SpiceError, match="outside"):
+        spice.run(tmp_path, HALTING, halts={"tlast_h": (after, stop)})
+
+
+def test_early_end_without_a_halt_raises(tmp_path):
+    # a transient that runs to 2 ns is named with a 3 ns stop, so it ended early with no stop condition met
+    deck = HALTING.replace("stop when time > 1n\n", "")
+    with pytest.raises(spice.SpiceError, match="1 transients ended before their stop time, where the log shows 0"):
+        spice.run(tmp_path, deck, halts={"tlast_h": (0.5e-9, 3e-9)})
+
+
+@pytest.mark.parametrize("log, halts", [
+    ("1 : condition met: stop  when time > 1e-09\ndoAnalyses: pause requested\n\ntran simulation interrupted\n", 1),
+    ("1 : condition met: stop  when time > 1e-09\n"
+     "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n", 1),
+])
+def test_halt_after_its_condition_is_read_as_clean(log, halts):
+    figures, problems = spice.read_log(log, halts=True)
+    assert problems == []
+    assert figures["#halts"] == halts
+
+
+@pytest.mark.parametrize("log", [
+    "tran simulation interrupted\n",
+    "1 : condition met: stop  when time > 1e-09\nx = 1\ntran simulation interrupted\n",
+    "1 : condition met: stop  when time > 1e-09\ndoAnalyses: pause requested\n",
+])
+def test_interruption_without_its_condition_is_a_problem(log):
+    _, problems = spice.read_log(log, halts=True)
+    assert problems
+
+
+def test_interruption_is_a_problem_unless_halts_are_declared():
+    log = "1 : condition met: stop  when time > 1e-09\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    _, problems = spice.read_log(log)
+    assert any("interrupted" in problem for problem in problems)

@@ -3,13 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from hitox import char, study
+from hitox import char, rest, study
 from hitox.study import StudyError
 
 CASES = Path(__file__).parent / "cases"
 SPLIT = CASES / "study_split.spice"
 WHOLE_E = CASES / "study_whole_e.spice"
 LIBERTY = CASES / "study_aoi221.lib"
+GRID = CASES / "study_aoi221_grid.lib"
 COMMAND = "python -m hitox.study moved --netlist in.spice --out out.spice"
 FIRST_HALF = "X1 VSS E Y VSS sg13_hv_nmos"
 SECOND_HALF = "X2 Y E VSS VSS sg13_hv_nmos"
@@ -205,6 +206,13 @@ def test_figures_without_an_arc_fail(drop, message):
         study.point_figures(arcs, STATES, 3.0, "case")
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_leakage_is_the_only_e_state_among_others_with_e_high_and_a_low(order):
+    states = [({"A": 0, "B": 1, "C": 0, "D": 0, "E": 1}, 2.25e-12), *STATES]
+    figures = study.point_figures(arcs_of(0), states if order == 0 else states[::-1], 3.0, "case")
+    assert figures["leakage"] == pytest.approx(1.5, rel=1e-9)
+
+
 def test_figures_without_the_only_e_state_fail():
     states = [state for state in STATES if state[0]["A"] or not state[0]["E"]]
     with pytest.raises(StudyError, match="0 leakage states match !A&!B&!C&!D&E"):
@@ -232,6 +240,27 @@ def test_liberty_figures_come_from_the_default_arcs_at_the_nominal_point():
     figures = study.liberty_figures(LIBERTY, "AOI221_X1", char.CORNERS["tt"], LOAD)
     assert figures == pytest.approx({"A fall": 240, "C rise": 340, "E fall": 640, "E rise": 540,
                                      "capacitance": 5.0, "leakage": 1.5}, rel=1e-9)
+
+
+def test_liberty_figures_come_from_inside_a_wider_grid():
+    # the nominal point is at row 2 and column 3 of 3 by 4 tables, off the corners and the diagonal
+    figures = study.liberty_figures(GRID, "AOI221_X1", char.CORNERS["tt"], LOAD)
+    assert figures == pytest.approx({"A fall": 212, "C rise": 312, "E fall": 612, "E rise": 512,
+                                     "capacitance": 5.2, "leakage": 1.25}, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_liberty_leakage_is_the_only_e_state_among_others_with_e_high_and_a_low(tmp_path, order):
+    other = '      value : 2.25;\n      when : "!A&B&!C&!D&E";\n'
+    only_e = '      value : 1.25;\n      when : "!A&!B&!C&!D&E";\n'
+    text = GRID.read_text()
+    assert other in text and only_e in text
+    if order:
+        text = text.replace(other, "@").replace(only_e, other).replace("@", only_e)
+    assert (text.index(only_e) < text.index(other)) == bool(order)
+    path = tmp_path / "grid.lib"
+    path.write_text(text)
+    assert study.liberty_figures(path, "AOI221_X1", char.CORNERS["tt"], LOAD)["leakage"] == pytest.approx(1.25)
 
 
 def changed(tmp_path, old, new):
@@ -310,8 +339,8 @@ def test_move_and_split_are_signed_against_the_column_before(move, split, signs)
     assert "E moved whole" in text
     found = rows(text)
     assert len(found) == len(study.ROWS)
-    assert found["E to Y fall (ps)"] == [study.figure(200.0), study.figure(200.0 * move),
-                                         study.figure(200.0 * split), *signs]
+    assert found["E to Y fall (ps)"] == [rest.figure(200.0), rest.figure(200.0 * move),
+                                         rest.figure(200.0 * split), *signs]
 
 
 def test_tables_follow_the_corners_in_order():

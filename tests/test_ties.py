@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hitox import ties
+from hitox import build, template, ties
 from hitox.layers import layer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,18 +73,19 @@ def pair(kind, axis, gap):
     )
 
 
-def built(name):
-    path = ROOT / "build" / "gds" / f"{name}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; make views builds it")
-    return path
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """GDS of TAP and INV_X1 drawn from their recipes into a temporary folder rather than read from build."""
+    out = tmp_path_factory.mktemp("cells")
+    build.build(["TAP", "INV_X1"], out, ["gds"], template.load())
+    return out / "gds"
 
 
-def row(path, with_tap):
+def row(path, cells, with_tap):
     """A TAP at x = 0 and nine INV_X1 abutted after it, out to 14.88 um; without the TAP, its cell stays as a second top cell."""
     layout = db.Layout()
     for name in ("TAP", "INV_X1"):
-        layout.read(str(built(name)))
+        layout.read(str(cells / f"{name}.gds"))
     top = layout.create_cell("ROW")
     if with_tap:
         top.insert(db.DCellInstArray(layout.cell("TAP").cell_index(), db.DTrans(0, 0)))
@@ -97,7 +98,7 @@ def row(path, with_tap):
 # limit in x and in y
 @pytest.mark.parametrize("axis", ["x", "y"])
 @pytest.mark.parametrize("kind", ["N+"])
-@pytest.mark.parametrize("gap, status", [(19.9, 0), (20.0, 0), (20.1, 1)])
+@pytest.mark.parametrize("gap, status", [(19.9, 0), (19.995, 0), (20.0, 0), (20.005, 1), (20.1, 1)])
 def test_limit_on_each_axis(tmp_path, capsys, kind, axis, gap, status):
     result, out, _ = run(capsys, write(tmp_path / "pair.gds", pair(kind, axis, gap)))
     assert result == status
@@ -119,7 +120,7 @@ def test_diagonal_counts_the_hypotenuse(tmp_path, capsys, kind, offset, status):
 
 
 @pytest.mark.parametrize("kind", ["N+"])
-@pytest.mark.parametrize("gap, status", [(19.9, 0), (20.1, 1)])
+@pytest.mark.parametrize("gap, status", [(19.9, 0), (19.995, 0), (20.005, 1), (20.1, 1)])
 def test_device_between_two_ties_is_worst_midway(tmp_path, capsys, kind, gap, status):
     shapes = tie(kind, 0, 4, 1, 6) + tie(kind, 1 + 2 * gap, 4, 2 + 2 * gap, 6) + device(kind, 1.5, 4.5, 2 * gap + 0.5, 5.5)
     result, out, _ = run(capsys, write(tmp_path / "between.gds", shapes + wells(kind, -1, 0, 3 + 2 * gap, 10)))
@@ -131,6 +132,8 @@ def test_device_between_two_ties_is_worst_midway(tmp_path, capsys, kind, gap, st
 def test_limit_option_moves_the_verdict(tmp_path, capsys):
     path = write(tmp_path / "pair.gds", pair("N+", "x", 12))
     assert run(capsys, path, "--limit", "12.1")[0] == 0
+    assert run(capsys, path, "--limit", "12")[0] == 0
+    assert run(capsys, path, "--limit", "11.995")[0] == 1
     assert run(capsys, path, "--limit", "11.9")[0] == 1
 
 
@@ -221,8 +224,8 @@ def test_n_plus_one_step_outside_the_well_is_measured(tmp_path, capsys, edge, st
         assert figure(out, "N+") == pytest.approx((round(math.hypot(3, 2), 3), 4, 0))
 
 
-def test_tap_alone_fails(capsys):
-    result, out, err = run(capsys, built("TAP"))
+def test_tap_alone_fails(capsys, cells):
+    result, out, err = run(capsys, cells / "TAP.gds")
     assert (result, out) == (2, "")
     assert "holds no N+ Activ outside NWell" in err
 
@@ -246,16 +249,16 @@ def test_several_top_cells_need_a_name(tmp_path, capsys):
 
 
 # rows of the project's cells
-def test_row_with_tap_passes(tmp_path, capsys):
-    result, out, _ = run(capsys, row(tmp_path / "row.gds", with_tap=True), "--top", "ROW")
+def test_row_with_tap_passes(tmp_path, capsys, cells):
+    result, out, _ = run(capsys, row(tmp_path / "row.gds", cells, with_tap=True), "--top", "ROW")
     assert result == 0
     assert out.splitlines()[-1] == "ties: PASS"
     # ptap corner (1.92, 0.15) to the last N+ corner (14.725, 0.88)
     assert figure(out, "N+") == pytest.approx((round(math.hypot(12.805, 0.73), 3), 14.725, 0.88))
 
 
-def test_row_without_tap_fails(tmp_path, capsys):
-    result, out, _ = run(capsys, row(tmp_path / "row.gds", with_tap=False), "--top", "ROW")
+def test_row_without_tap_fails(tmp_path, capsys, cells):
+    result, out, _ = run(capsys, row(tmp_path / "row.gds", cells, with_tap=False), "--top", "ROW")
     assert result == 1
     assert "no ptap in the layout" in out
 

@@ -23,6 +23,26 @@ def test_specify_delays_are_the_nominal_table_entries():
     assert rise != fall
 
 
+def test_specify_delays_are_given_in_ns_from_a_library_in_ps():
+    # the nominal point is 100 ps and four 2.5 fF loads, in the middle row and third column
+    [(related, output, when, rise, fall)] = verilog.specify_delays(CASES / "liberty_inverter_ps.lib")["INV_X1"]
+    assert (related, output, when) == ("A", "Y", None)
+    assert (rise, fall) == pytest.approx((0.052, 0.082), rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell_fall (delay_3x4)", "cell_full (delay_3x4)", "INV_X1 arc A to Y has 0 cell_fall tables"),
+    ('related_pin : "A";', "", "a timing group of INV_X1 pin Y has no related_pin"),
+])
+def test_arc_without_a_table_or_a_related_pin_fails(tmp_path, old, new, message):
+    text = (CASES / "liberty_inverter_ps.lib").read_text()
+    assert old in text
+    path = tmp_path / "changed.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        verilog.specify_delays(path)
+
+
 def test_conditional_arcs_get_if_and_ifnone():
     lines = verilog.specify([("A", "Y", "B&!C", 0.2, 0.3), ("A", "Y", None, 0.25, 0.35)])
     assert "    if (B && ~C) (A => Y) = (0.200, 0.300);" in lines
@@ -44,8 +64,21 @@ def test_missing_liberty_fails(tmp_path):
 
 
 def test_garbled_liberty_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="cannot read the Liberty file"):
         verilog.specify_delays(CASES / "datasheet_garbled.lib")
+
+
+def test_liberty_without_a_time_unit_fails(tmp_path):
+    path = tmp_path / "no_time_unit.lib"
+    path.write_text((CASES / "liberty_inverter_ps.lib").read_text().replace('time_unit : "1ps";', ""))
+    with pytest.raises(ValueError, match="no_time_unit.lib: no time_unit"):
+        verilog.specify_delays(path)
+
+
+def test_command_reports_a_missing_liberty(tmp_path, capsys):
+    assert verilog.main(["--liberty", str(tmp_path / "none.lib"), "--out", str(tmp_path / "out.v"), "INV_X1"]) == 1
+    assert "no Liberty file" in capsys.readouterr().err
+    assert not (tmp_path / "out.v").exists()
 
 
 def test_written_library_holds_the_specify_block():

@@ -1,15 +1,9 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-from hitox import build
-
-# specify delays come from the typical corner at the grid point nearest this slew and load
-NOMINAL_SLEW = 0.1
-NOMINAL_FANOUT = 4
-UNIT_CELL, UNIT_PIN = "INV_X1", "A"
+from hitox import build, liberty
 
 TOKEN = re.compile(r"\s*([A-Z][A-Z0-9_]*|[!&|()01])")
 
@@ -30,69 +24,33 @@ def expression(function):
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
-def unquoted(value):
-    return str(value).strip().strip('"')
-
-
-def nearest(index, target):
-    """Position of the grid point nearest the target on a log scale, in either order of the index."""
-    if target <= 0 or min(index) <= 0:
-        raise ValueError(f"grid {list(index)} and target {target} must be positive for a log-scale nearest point")
-    return min(range(len(index)), key=lambda position: abs(math.log(index[position] / target)))
-
-
-def read_liberty(path):
-    """The library group of a Liberty file and its cells by name."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no Liberty file {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ValueError(f"{path}: cannot read the Liberty file ({error})") from None
-    return library, {unquoted(cell.args[0]): cell for cell in library.get_groups("cell")}
-
-
-def nominal_load(cells, path):
-    """NOMINAL_FANOUT inputs of INV_X1, in the Liberty's capacitance unit."""
-    if UNIT_CELL not in cells:
-        raise ValueError(f"{path}: no {UNIT_CELL}, whose input is the unit load")
-    unit_pin = [pin for pin in cells[UNIT_CELL].get_groups("pin") if unquoted(pin.args[0]) == UNIT_PIN]
-    if not unit_pin or unit_pin[0].get("capacitance") is None:
-        raise ValueError(f"{path}: {UNIT_CELL} pin {UNIT_PIN} has no capacitance")
-    return NOMINAL_FANOUT * float(unit_pin[0]["capacitance"])
-
-
-def nominal_point(table, load, slew=NOMINAL_SLEW):
-    """Row and column of a table's grid point nearest the nominal slew and load."""
-    slews = table.get_array("index_1")[0]
-    loads = table.get_array("index_2")[0]
-    return nearest(slews, slew), nearest(loads, load)
-
-
 def specify_delays(path):
-    """Rise and fall delay of every timing arc in a Liberty file, by cell, at the nominal grid point.
+    """Rise and fall delay in ns of every timing arc in a Liberty file, by cell, at the nominal grid point.
 
     Returns {cell: [(related pin, output pin, when or None, rise ns, fall ns)]}.
     """
-    _, cells = read_liberty(path)
-    load = nominal_load(cells, path)
+    typical = liberty.read(path)
+    slew, load = typical.nominal_slew, typical.nominal_load()
+    factor = typical.time / 1e-9
 
     delays = {}
-    for name, cell in cells.items():
+    for name in typical.cells:
         arcs = []
-        for pin in cell.get_groups("pin"):
+        for output, pin in typical.pins(name).items():
             for timing in pin.get_groups("timing"):
+                if timing.get("related_pin") is None:
+                    raise ValueError(f"{typical.path}: a timing group of {name} pin {output} has no related_pin")
+                related = liberty.unquoted(timing.get("related_pin"))
+                where = f"{typical.path}: {name} arc {related} to {output}"
                 values = []
                 for table_name in ("cell_rise", "cell_fall"):
-                    table = timing.get_group(table_name)
-                    row, column = nominal_point(table, load)
-                    values.append(float(table.get_array("values")[row][column]))
-                condition = timing.get("when")
-                arcs.append((unquoted(timing["related_pin"]), unquoted(pin.args[0]),
-                             unquoted(condition) if condition is not None else None, *values))
+                    tables = timing.get_groups(table_name)
+                    if len(tables) != 1:
+                        raise ValueError(f"{where} has {len(tables)} {table_name} tables, where one must")
+                    value, _, _ = liberty.lookup(tables[0], slew, load, f"{where} {table_name}")
+                    values.append(value * factor)
+                when = timing.get("when")
+                arcs.append((related, output, liberty.unquoted(when) if when is not None else None, *values))
         delays[name] = arcs
     return delays
 

@@ -31,7 +31,7 @@ The other cells of the plan (AOI221_NAND_X1, AOI221_HARD_X1, BUF_X2, TIEH and FI
 
 ## Characterisation
 
-`make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions and the results.
+`make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions, the step control and the results. `pytest -m survey tests/test_step_built.py`, after `make liberty`, compares every grid point of five arcs with transients at a 0.25 ps step (doc/characterisation.rst, section Step control and windows), and CI runs only the worst points.
 
 ## Study
 
@@ -48,7 +48,7 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu, routes the block and runs `signoff run signoff/hitox33.toml` |
-| `make test` | builds the views, which some unit tests read, runs the unit tests and then everything CI runs: characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, the study's derived point, sign-off, and prints signoff/pending |
+| `make test` | runs the unit tests on every core and then everything CI runs: the views, characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, the study's derived point, sign-off, and prints signoff/pending |
 
 After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Liberty, Verilog, tech/mu.toml and doc/split_gain.rst over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
 
