@@ -99,7 +99,7 @@ Verilog specify delays
 Results
 -------
 
-The figures below come from the Liberty files that the characteriser with the load-only step limit wrote on its sources with ``make liberty``'s commands (unit load 2.735 fF), which that commit also committed. Against the Liberty of commit 694ef3e, INV_X1's figures moved by 0.2 ps or less.
+The figures below come from the Liberty files that the characteriser of commit 77f700d wrote on its sources with ``make liberty``'s commands (unit load 2.735 fF), which that commit also committed. Against the Liberty of commit 694ef3e, INV_X1's figures moved by 0.2 ps or less.
 
 .. list-table:: INV_X1 at 0.1 ns and four unit loads
    :header-rows: 1
@@ -256,7 +256,7 @@ Step control and windows
 
 The characteriser's goal is 0.5% in delay and transition, and 1% or 0.01 fC of supply charge in energy, whichever is larger, against every transient at a 0.25 ps step limit from the same operating point over the same window (design-review rows S4.1 and R4.2). The floor is needed because an output-fall edge draws almost no net supply charge. The reference deck is written apart from the characteriser's deck builder, in ``tests/test_step_built.py``.
 
-The first table compares the step rule of commit 54bba40, a tenth of the ramp or 4 ps a unit load with ngspice's default tolerances, with the load-only rule that replaced it, for AOI221_X1's B arc (A high), its E arc (the other inputs low) and INV_X1's A arc. Each figure is the greatest deviation over the 25 grid points and both edges. Both rules ran full windows. The figures come from a script that was not committed, which ran the characteriser of this change with each rule against reference decks of the same form as the test's, on the extracted cells of commit 54bba40. The time is the arc's CPU time in ngspice, with five runs sharing the eight-core machine.
+The first table compares the step rule of commit 54bba40, a tenth of the ramp or 4 ps a unit load with ngspice's default tolerances, with the load-only rule that replaced it, for AOI221_X1's B arc (A high), its E arc (the other inputs low) and INV_X1's A arc. Each figure is the greatest deviation over the 25 grid points and both edges. Both rules ran full windows. The figures come from a script that was not committed, which ran the characteriser of commit 77f700d, before its early end of rising outputs, with each rule against reference decks of the same form as the test's, on the extracted cells of commit 54bba40. The time is the arc's CPU time in ngspice, with five runs sharing the eight-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +356,7 @@ The first table compares the step rule of commit 54bba40, a tenth of the ramp or
 
 The earlier rule missed the transition goal on E (0.71% at 0.4 ns and four loads, tt) and the energy goal on INV_X1 (1.67% of 2.03 fC at 0.1 ns and four loads, tt, 1.3 times its goal). Its 1.12% on E at ss lies on 0.72 fC and so inside the 0.01 fC floor. The load-only rule meets every goal and costs 0.77 to 0.80 of the earlier rule's time. ngspice's default chgtol of 1e-14 C is larger than any charge in these cells, so without ``chgtol=1e-18`` the first steps after each ramp corner lose several 1e-17 C.
 
-The second table is the test's survey, ``pytest -m survey tests/test_step_built.py``, of the characteriser as built (load-only rule and the early end of rising outputs below) on the extracted cells of this change. It gives each arc's worst figure as a share of its goal, 1.0 being the goal, with the grid point where it lies. It covers AOI221_SPLIT_X1's B and E arcs as well.
+The second table is the test's survey, ``pytest -m survey tests/test_step_built.py``, of the characteriser as built (load-only rule and the early end of rising outputs below) on the sources and extracted cells of commit 77f700d (run before that commit, whose characteriser differs only in its worker pool). It gives each arc's worst figure as a share of its goal, 1.0 being the goal, with the grid point where it lies. It covers AOI221_SPLIT_X1's B and E arcs as well.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +418,9 @@ The second table is the test's survey, ``pytest -m survey tests/test_step_built.
      - 0.21 (1.6 ns, 8, rise)
      - 0.44 (0.1 ns, 1, rise)
 
-The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, which also holds the built Liberty's delay and transition to the characteriser's run at each point.
+The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, with the two points at which an early end of AOI221_X1's falling output missed the energy goal most (table below), so that a falling output's full window stays under test. The test also holds the built Liberty's delay and transition to the characteriser's run at each point.
 
-The windows were studied on the same reference runs, by ending each edge once the output, after the input ramp, lies within 0.5% of its rail and taking off the load's charge as delivered by then. The third table gives the worst energy deviation from the full window, as a share of the energy goal, and the time of the characteriser's arc with and without the early end of rising outputs (CPU time in ngspice, six runs sharing the machine). The study used a script that was not committed, on the sources of this change before the early end was built in.
+The windows were studied on the same reference runs, by ending each edge once the output, after the input ramp, lies within 0.5% of its rail and taking off the load's charge as delivered by then. The third table gives the worst energy deviation from the full window, as a share of the energy goal, and the time of the characteriser's arc with and without the early end of rising outputs (CPU time in ngspice, six runs sharing the machine). The study used a script that was not committed, on the sources of commit 77f700d before the early end was built in.
 
 .. list-table::
    :header-rows: 1

@@ -44,6 +44,9 @@ WORST = [
     ("INV_X1", "A", "ss", 0.025, 8, "rise", "delay"),
     ("INV_X1", "A", "ss", 0.05, 4, "rise", "transition"),
     ("INV_X1", "A", "ss", 0.4, 8, "fall", "energy"),
+    # where a falling output's window, ended early, missed the energy goal most
+    ("AOI221_X1", "B", "tt", 0.1, 8, "fall", "energy"),
+    ("AOI221_X1", "E", "tt", 0.4, 1, "fall", "energy"),
 ]
 
 
