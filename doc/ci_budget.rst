@@ -3,6 +3,71 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Runs with the load-only step limit
+----------------------------------
+
+Two clean clones were run: one of commit 77f700d (every Liberty rebuilt with the load-only step limit and the early end of rising outputs, the unit tests and the tests of build/ on both cores through pytest-xdist) and one of commit 84ed667, which adds two cases to the step test and changes the characterisation manual. Both ended with exit status 0 and SIGNOFF OPEN, with 12 groups passing and spec and goals open only on the rows of signoff/pending. Sign-off's lock check had nothing to judge in either, because a clone outside the project's folder has no ../shared/lock beside it. The machine was the same in both runs and ran nothing else of the project's, yet every step of the later run took 1.1 to 1.8 times as long, so the table gives both.
+
+===========================  ===============================================  ============  ============
+Step                         Command (a Makefile target)                      Run 77f700d   Run 84ed667
+===========================  ===============================================  ============  ============
+environment                  ``make .venv/ready``                             9 s           14 s
+unit tests                   ``make unit`` (699 tests, two workers)           49 s          73 s
+views                        ``make views``: GDS, CDL and LEF of 6 cells      8 s           11 s
+characterisation             ``make liberty``                                 273 s         344 s
+block                        ``make block``: OpenROAD and the stream          4 s           4 s
+tests of build/              ``make extracted-tests`` (39 and 41 tests)       43 s          60 s
+tie distance                 ``make ties``                                    2 s           2 s
+guarded-ring slice           ``make ring-slice``                              51 s          66 s
+datasheets                   ``make datasheets``: 6 pages and pictures        7 s           13 s
+mu                           ``make mu``                                      12 s          15 s
+study                        ``make study``: the derived point at both        9 s           14 s
+                             corners
+sign-off                     ``make signoff``                                 62 s          112 s
+sum of the steps                                                              529 s         728 s
+whole run                    ``bash .ci/run``                                 539 s         741 s
+===========================  ===============================================  ============  ============
+
+This machine is faster than the one of the earlier runs below. The characteriser of commit 54bba40 took 223 s of wall time and 438 CPU-seconds for the six cells at tt alone, on two other cores of this machine, where the run of 2bb162e took 807 s for both corners. The figures of this section are therefore compared with each other and with the measurements of the next table, not with the runs below.
+
+Each lever was measured on its own. The arc times are the CPU time of ngspice for one arc over the 25 grid points and both edges (doc/characterisation.rst, section Step control and windows). The whole characteriser ran at tt with two workers on cores 2 and 3, one commit after the other, with the CPU time read from /proc/stat.
+
+=================================================  ==================================================  ==========
+Lever                                              Measured                                            Saving
+=================================================  ==================================================  ==========
+load-only step limit with ``trtol=1`` and          AOI221_X1's B arc at tt, full windows: 8.4 core-s   20%
+``chgtol=1e-18``                                   against 10.5 for the earlier rule
+early end of rising outputs                        the same arc: 6.14 core-s against 7.35              16%
+both, the whole characteriser at tt                commit 84ed667's sources against 54bba40's:         30%
+                                                   305 against 438 CPU-s (157 against 223 s)
+unit tests on both cores (``pytest -n 2``)         699 tests on cores 4 and 5: 36.7 s against 52.7 s   30%
+                                                   in one process
+=================================================  ==================================================  ==========
+
+Estimate for the whole library
+------------------------------
+
+The estimate scales the slower run, of 84ed667. Each AOI221 variant of the run takes about 167 s of characterisation for both corners on two cores. The plan's factors are kept for AOI221_NAND_X1 (1.5 times AOI221_X1's transient cost) and AOI221_HARD_X1 (1.56 times). AOI221_X1 added about 68 s to a sign-off of 76 s in the run of bf93bb8, on the slower machine, and sign-off here took 112 s against that machine's 165 s for the same cells, so 60 s is taken for each further variant. The critical-charge and leakage benches keep the plan's 8 minutes (about 15 core-minutes of strike runs for the four variants at both corners), because neither is built. The plan's figure was made on the slower machine of the earlier runs.
+
+==================================================  =========  ===============================================
+Step                                                Estimate   From
+==================================================  =========  ===============================================
+environment, views, unit tests                      2.5 min    this run's 98 s, views and tests for 11 cells
+characterisation of AOI221_X1, AOI221_SPLIT_X1      6 min      this run's 344 s
+and the small cells so far
+characterisation of AOI221_NAND_X1                  4.5 min    1.5 times 167 s
+characterisation of AOI221_HARD_X1                  4.5 min    1.56 times 167 s
+characterisation of TIEH and BUF_X2                 0.5 min    INV_X1 and TIEL of this run
+study's derived point                               0.5 min    this run's 14 s
+block, tests of build/, ties, datasheets, mu        2 min      this run's 94 s, with more cells
+guarded-ring slice                                  0          retired with AOI221_HARD_X1 (66 s until then)
+sign-off checks                                     4.5 min    112 s and 60 s for each further variant
+critical-charge and leakage benches                 8 min      the plan
+sum                                                 33 min
+==================================================  =========  ===============================================
+
+The estimate is below the 45 minutes at which the plan must change and below the 60-minute limit, so the pending list no longer holds the row plan:ci:budget. On a machine as slow as the one of the earlier runs, whose characterisation of the same cells took 1.8 times as long, the steps other than the plan's 8 minutes would bring it to about 53 minutes. The next lever measured is ngspice's ``reset`` before each edge, which reloads the circuit. It takes 2.2 of the 7.1 CPU-seconds of AOI221_X1's B arc at tt (50 resets, the operating points and 1 ps transients took 3.7 s, the operating points and transients alone 1.5 s), so altering the sources and the load in place would save about 30% of characterisation, if its figures are shown to be unchanged.
+
 Run with AOI221_SPLIT_X1
 ------------------------
 
@@ -29,8 +94,8 @@ sum of the steps                                                              13
 
 AOI221_SPLIT_X1 added 344 s to characterisation (807 s against the 463 s of the run of 2a23b2b) and 4 s to the views, most of it the ordering tool's free-mode search in its recipe. Pinned to their own cores at tt on the sources of 2bb162e, its B arc (A high) and E arc (the other inputs low) each cost 0.38 core-seconds an edge, against 0.38 and 0.31 for the same arcs of AOI221_X1. The derived point costs 15 s for both corners, because it runs the 15 arcs of A, C and E at the nominal point only. The unit tests grew by 38 s. Of that, the eight searches of the ordering tool's break table took 27 s in a run of tests/test_euler.py on the same sources with two workers. Inside sign-off, arcs took 117 s for 581 items, logic 91 s and spec 91 s, in parallel, so sign-off took 10 s less than in the run of 2a23b2b with one variant fewer.
 
-Estimate for the whole library
-------------------------------
+Estimate from the run of 2bb162e
+--------------------------------
 
 The estimate scales the run of 2bb162e. AOI221_SPLIT_X1, with one device more than AOI221_X1, added 344 s against AOI221_X1's 410 s. The plan's factors are kept for AOI221_NAND_X1 (1.5 times AOI221_X1's transient cost, nine drain nodes) and AOI221_HARD_X1 (1.56 times, about 34 fingers), on the 410 s that AOI221_X1 takes on two cores. Sign-off is taken at 90 s for each further variant. The critical-charge benches keep the plan's 15 minutes, because none is built.
 
