@@ -464,4 +464,6 @@ The windows were studied on the same reference runs, by ending each edge once th
 
 A falling output of AOI221_X1 misses the energy goal by 3 to 5 times when its window ends early (4.9% at 0.1 ns and eight loads on B at tt, where the output is within 0.5% of ground at 1.23 ns of a 2.86 ns window), because the inner nodes of the stack go on drawing supply charge. The early end is therefore taken on rising outputs only, where it saves 13 to 23% of AOI221_X1's arc time and 24 to 31% of INV_X1's. Without the condition that the ramp has ended, INV_X1 missed the goal by up to 6.9 times at 1.6 ns, where its output reaches its rail before the input does.
 
+The early end also leaves out the input charge that the last 0.5% of the output swing couples back through the gates. On AOI221_X1's E with the other inputs low, at the nominal point at tt, it takes about 0.25% off the input-fall charge, so E's pin capacitance reads 5.435 fF against 5.442 fF with every transient at 0.25 ps and full windows (runs on the sources of commit 77f700d). The Liberty of commit 54bba40 gave 5.480 fF, 0.7% high, with the earlier step rule.
+
 A flat stretch that ends on a breakpoint or on the stop time after a whole number of steps can end in a last step of a few ulps, which ngspice reports as 'Timestep too small' (design-review row C1). The extra femtosecond of the step limit keeps the steps off the deck's whole-picosecond times, and a window end that still lies on a whole number of steps is moved on by 1 ps. The stop times of the original finding name no run. On the deck of commit 694ef3e (AOI221_X1's A arc with B high, 0.025 ns and 16 unit loads, at tt) all 41 stop times from 5.600 to 5.640 ns in 1 ps steps ran clean both with a limit of exactly 2 ps and with 2.001 ps, so the abort was not reproduced there, and the guard was kept because it costs nothing.

@@ -6,27 +6,27 @@ CI runs ``.ci/run``, which checks that the machine's tools are present and calls
 Runs with the load-only step limit
 ----------------------------------
 
-Two clean clones were run: one of commit 77f700d (every Liberty rebuilt with the load-only step limit and the early end of rising outputs, the unit tests and the tests of build/ on both cores through pytest-xdist) and one of commit 84ed667, which adds two cases to the step test and changes the characterisation manual. Both ended with exit status 0 and SIGNOFF OPEN, with 12 groups passing and spec and goals open only on the rows of signoff/pending. Sign-off's lock check had nothing to judge in either, because a clone outside the project's folder has no ../shared/lock beside it. The machine was the same in both runs and ran nothing else of the project's, yet every step of the later run took 1.1 to 1.8 times as long, so the table gives both.
+Three clean clones were run: one of commit 77f700d (every Liberty rebuilt with the load-only step limit and the early end of rising outputs, the unit tests and the tests of build/ on both cores through pytest-xdist), one of commit 84ed667, which adds two cases to the step test, and one of commit 6c41a43, which changes only this manual, the developers' notes and the pending list. All three ended with exit status 0 and SIGNOFF OPEN, with 12 groups passing and spec and goals open only on the rows of signoff/pending. Sign-off's lock check had nothing to judge, because a clone outside the project's folder has no ../shared/lock beside it. The machine was the same in every run and ran nothing else of the project's during the last two, yet every step of those took 1.1 to 1.8 times as long as in the first, so the table gives all three.
 
-===========================  ===============================================  ============  ============
-Step                         Command (a Makefile target)                      Run 77f700d   Run 84ed667
-===========================  ===============================================  ============  ============
-environment                  ``make .venv/ready``                             9 s           14 s
-unit tests                   ``make unit`` (699 tests, two workers)           49 s          73 s
-views                        ``make views``: GDS, CDL and LEF of 6 cells      8 s           11 s
-characterisation             ``make liberty``                                 273 s         344 s
-block                        ``make block``: OpenROAD and the stream          4 s           4 s
-tests of build/              ``make extracted-tests`` (39 and 41 tests)       43 s          60 s
-tie distance                 ``make ties``                                    2 s           2 s
-guarded-ring slice           ``make ring-slice``                              51 s          66 s
-datasheets                   ``make datasheets``: 6 pages and pictures        7 s           13 s
-mu                           ``make mu``                                      12 s          15 s
-study                        ``make study``: the derived point at both        9 s           14 s
+===========================  ===============================================  ==========  ==========  ==========
+Step                         Command (a Makefile target)                      77f700d     84ed667     6c41a43
+===========================  ===============================================  ==========  ==========  ==========
+environment                  ``make .venv/ready``                             9 s         14 s        16 s
+unit tests                   ``make unit`` (699 tests, two workers)           49 s        73 s        69 s
+views                        ``make views``: GDS, CDL and LEF of 6 cells      8 s         11 s        10 s
+characterisation             ``make liberty``                                 273 s       344 s       328 s
+block                        ``make block``: OpenROAD and the stream          4 s         4 s         4 s
+tests of build/              ``make extracted-tests`` (39, 41 and 41 tests)   43 s        60 s        62 s
+tie distance                 ``make ties``                                    2 s         2 s         2 s
+guarded-ring slice           ``make ring-slice``                              51 s        66 s        79 s
+datasheets                   ``make datasheets``: 6 pages and pictures        7 s         13 s        15 s
+mu                           ``make mu``                                      12 s        15 s        17 s
+study                        ``make study``: the derived point at both        9 s         14 s        14 s
                              corners
-sign-off                     ``make signoff``                                 62 s          112 s
-sum of the steps                                                              529 s         728 s
-whole run                    ``bash .ci/run``                                 539 s         741 s
-===========================  ===============================================  ============  ============
+sign-off                     ``make signoff``                                 62 s        112 s       122 s
+sum of the steps                                                              529 s       728 s       738 s
+whole run                    ``bash .ci/run``                                 539 s       741 s       753 s
+===========================  ===============================================  ==========  ==========  ==========
 
 This machine is faster than the one of the earlier runs below. The characteriser of commit 54bba40 took 223 s of wall time and 438 CPU-seconds for the six cells at tt alone, on two other cores of this machine, where the run of 2bb162e took 807 s for both corners. The figures of this section are therefore compared with each other and with the measurements of the next table, not with the runs below.
 
