@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hitox import build, spice, template
+from hitox import build, liberty, spice, template
 
 GENERATOR = "python -m hitox.char"
 LIBRARY = "hitox33"
@@ -36,7 +36,7 @@ CORNERS = {
 # grid: full-swing ramp times in ns, loads in INV_X1 inputs
 SLEWS = (0.025, 0.05, 0.1, 0.4, 1.6)
 FANOUTS = (1, 2, 4, 8, 16)
-NOMINAL = (0.1, 4)
+NOMINAL = (liberty.NOMINAL_SLEW, liberty.NOMINAL_FANOUT)
 DELAY_TEMPLATE = f"delay_{len(SLEWS)}x{len(FANOUTS)}"
 ENERGY_TEMPLATE = f"energy_{len(SLEWS)}x{len(FANOUTS)}"
 
@@ -202,8 +202,8 @@ class Point:
     stop: float
 
     @property
-    def window(self):
-        return self.stop - self.first
+    def ramp_end(self):
+        return self.first + self.slew * 1e-9
 
 
 def point(slew, fanout, unit_load):
@@ -253,8 +253,7 @@ def arc_deck(cell, pin, side, corner, points, options=()):
             into = "rise" if output_rises(cell, pin, side, edge) else "fall"
             if into == "rise":
                 # a falling output's inner nodes go on drawing supply charge after it arrives, so only a rise ends early
-                ramp_end = point.first + point.slew * 1e-9
-                lines.append(f"stop when time > {ramp_end:.6g} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
+                lines.append(f"stop when time > {point.ramp_end:.6g} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
             lines.append(f"tran {step_limit(point.fanout) * 1e15:.0f}f {point.stop:.6g}")
             trig = "rise" if edge == "r" else "fall"
             name = f"{edge}_{index}"
@@ -276,7 +275,7 @@ def stop_times(cell, pin, side, points):
         for edge in EDGES:
             name = f"tlast_{edge}_{index}"
             if output_rises(cell, pin, side, edge):
-                halts[name] = (point.first + point.slew * 1e-9, point.stop)
+                halts[name] = (point.ramp_end, point.stop)
             else:
                 stops[name] = point.stop
     return stops, halts

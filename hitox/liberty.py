@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-# the nominal point of the specify delays and the datasheet tables
+# the nominal point: pin capacitance, specify delays and the datasheet tables
 NOMINAL_SLEW = 0.1
 NOMINAL_FANOUT = 4
 UNIT_CELL, UNIT_PIN = "INV_X1", "A"

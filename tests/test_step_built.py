@@ -77,7 +77,6 @@ def reference_deck(cell, pin, corner, side, output, slew, load, stop):
     sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {before} {RAMP_START:.6g} {before} "
                    f"{RAMP_START + slew * 1e-9:.6g} {after})")
     nodes = {"VDD": "vdd", "VSS": "0"}
-    level = {"rise": "rise", "fall": "fall"}[output]
     input_level = "fall" if output == "rise" else "rise"
     low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     first, last = (low, high) if output == "rise" else (high, low)
@@ -90,9 +89,9 @@ def reference_deck(cell, pin, corner, side, output, slew, load, stop):
         ".control",
         f"tran {REFERENCE_STEP:.6g} {stop:.6g}",
         f"meas tran edge_in when v({pin.lower()})={middle} {input_level}=1",
-        f"meas tran edge_out when v(y)={middle} {level}=1",
-        f"meas tran first when v(y)={first} {level}=1",
-        f"meas tran last when v(y)={last} {level}=1",
+        f"meas tran edge_out when v(y)={middle} {output}=1",
+        f"meas tran first when v(y)={first} {output}=1",
+        f"meas tran last when v(y)={last} {output}=1",
         f"meas tran supplied integ i(vsense) from={RAMP_START:.6g} to={stop:.6g}",
         "let tlast = time[length(time)-1]", "print tlast",
         ".endc", ".end", ""])
