@@ -28,6 +28,8 @@ sum of the steps                                                              52
 whole run                    ``bash .ci/run``                                 539 s       741 s       753 s
 ===========================  ===============================================  ==========  ==========  ==========
 
+A fourth clone, of commit a7dece2 (the ramp end as a property of the grid point, and the characteriser's nominal point read from hitox.liberty), was run beside the project's folder, so that sign-off found ../shared/lock. It ended with exit status 0 and SIGNOFF OPEN with 13 groups passing, lock among them, in 748 s, with 355 s of characterisation, 63 s of unit tests and 119 s of sign-off.
+
 This machine is faster than the one of the earlier runs below. The characteriser of commit 54bba40 took 223 s of wall time and 438 CPU-seconds for the six cells at tt alone, on two other cores of this machine, where the run of 2bb162e took 807 s for both corners. The figures of this section are therefore compared with each other and with the measurements of the next table, not with the runs below.
 
 Each lever was measured on its own. The arc times are the CPU time of ngspice for one arc over the 25 grid points and both edges (doc/characterisation.rst, section Step control and windows). The whole characteriser ran at tt with two workers on cores 2 and 3, one commit after the other, with the CPU time read from /proc/stat.
@@ -38,10 +40,10 @@ Lever                                              Measured                     
 load-only step limit with ``trtol=1`` and          AOI221_X1's B arc at tt, full windows: 8.4 core-s   20%
 ``chgtol=1e-18``                                   against 10.5 for the earlier rule
 early end of rising outputs                        the same arc: 6.14 core-s against 7.35              16%
-both, the whole characteriser at tt                commit 84ed667's sources against 54bba40's:         30%
+both, the whole characteriser at tt                commit 77f700d's sources against 54bba40's:         30%
                                                    305 against 438 CPU-s (157 against 223 s)
 unit tests on both cores (``pytest -n 2``)         699 tests on cores 4 and 5: 36.7 s against 52.7 s   30%
-                                                   in one process
+                                                   in one process, sources of 77f700d
 =================================================  ==================================================  ==========
 
 Estimate for the whole library
