@@ -8,7 +8,8 @@ module hitox33_demo (
   output spare_low,
   output spare_high,
   output vote_n,
-  output vote_cross_n
+  output vote_cross_n,
+  output vote_staged_n
 );
   wire enable_copy_n;
   wire tie_low;
@@ -30,6 +31,10 @@ module hitox33_demo (
   // vote across the pairs, from the cell with E split
   AOI221_SPLIT_X1 u_vote_cross (.A(select[0]), .B(select[2]), .C(select[1]), .D(select[3]), .E(enable),
                                 .Y(vote_cross_n));
+
+  // vote of a third pairing, from the cell built in stages
+  AOI221_NAND_X1 u_vote_staged (.A(select[0]), .B(select[3]), .C(select[1]), .D(select[2]), .E(enable),
+                                .Y(vote_staged_n));
 
   // spare levels from tie cells
   TIEL u_tie (.Y(tie_low));

@@ -37,6 +37,9 @@ The block hitox33_demo (``block/hitox33_demo.v``) is a structural netlist of the
    * - vote_cross_n
      - output
      - !(select[0]·select[2] + select[1]·select[3] + enable), from an AOI221_SPLIT_X1
+   * - vote_staged_n
+     - output
+     - !(select[0]·select[3] + select[1]·select[2] + enable), from an AOI221_NAND_X1
 
 Flow
 ----

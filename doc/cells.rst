@@ -208,3 +208,121 @@ The move lengthens E's fall delay by 73 to 74%, where E's single 0.30 pull-down 
 With only E high the leakage falls by 43% with the move at tt and rises by 87% at ss. The second pull-down half is on in that state and changes it by less than 0.1%.
 
 The critical charge of Y with E holding it low on the same three points belongs to the study's benches, which are not built yet (pending row plan:study:qcrit_e_holds_y_low).
+
+AOI221_NAND_X1
+--------------
+
+AOI221_NAND_X1 builds Y = !(A·B + C·D + E) in stages (cells/AOI221_NAND_X1.py). NAND2(A, B), NAND2(C, D) and an inverter of E feed a NAND3, whose output an inverter turns into Y:
+
+.. code-block:: text
+
+   ab_y  = !(A·B)        NAND2, stage ab
+   cd_y  = !(C·D)        NAND2, stage cd
+   e_y   = !E            inverter, stage e
+   sum_y = !(ab_y·cd_y·e_y) = A·B + C·D + E     NAND3, stage sum
+   Y     = !sum_y        inverter, stage out
+
+Each stage is built by hitox.network from its own expression in the chapter's mode (``MODE = "chapter"``), so the first factor of each product drives the device on the stage's output. The internal nets carry the stage's name (ab_y, ab_n1, cd_y, cd_n1, e_y, sum_y, sum_n1, sum_n2), and the CDL is written from the stages' networks.
+
+Sizing
+~~~~~~
+
+Every stage follows the chapter's rule at its own scale s: Wn = kn·u·s and Wp = mu·kp·u·s, at u = 0.30 and the measured mu of 3.422 (tech/mu.toml), with each device rounded to whole fingers on the 5 nm grid. The scales of the two NAND2 and of the E inverter set pins A to E at AOI221_X1's pin capacitance. The NAND3 and the output inverter are sized by logical effort for a load of four INV_X1 inputs on the path from A, with g = (n + mu)/(1 + mu) for n devices in series (1.226 for the NAND2 and 1.452 for the NAND3). With the NAND2 fixed, the path effort is F = g(NAND3)·4/s(ab) = 3.227, every stage effort is F^(1/3) = 1.478, and the scales follow from the load backwards (``effort()`` in the recipe).
+
+=====  ========  ========================================  =====  =====  =====  =====
+Stage  Gate      Devices (um)                              s      g      h      g·h
+=====  ========  ========================================  =====  =====  =====  =====
+ab     NAND2     n 1.08 (2 of 0.54), p 1.85 (2 of 0.925)   1.80   1.226  1.205  1.478
+cd     NAND2     n 1.23 (2 of 0.615), p 2.10 (2 of 1.05)   2.05   1.226  1.058  1.298
+e      inverter  n 0.62 (2 of 0.31), p 2.12 (2 of 1.06)    2.07   1      1.285  1.285
+sum    NAND3     n 1.65 (3 of 0.55), p 1.875 (3 of 0.625)  1.832  1.452  1.018  1.478
+out    inverter  n 0.81 (2 of 0.405), p 2.78 (2 of 1.39)   2.707  1      1.478  1.478
+=====  ========  ========================================  =====  =====  =====  =====
+
+The NAND2 widths are those of one device each (two in series in n, two in parallel in p), and the NAND3 widths those of each of its three inputs. h is the stage's load over its input capacitance in units of INV_X1's input, so the cd and e rows give the efforts of the side branches into the NAND3. Logical effort predicts the delay from A as D = 3·1.478 + P = 10.43 τ, with P = 2 + 3 + 1. With τ = 32.4 ps from the mu bench's fan-out-of-four delay (161.8 ps = 5 τ), that is 338 ps, against 192.7 ps (rise) and 230.2 ps (fall) in the typical Liberty at 0.1 ns and four loads. The prediction is a comparison and sets no limit.
+
+The NAND3 input nearest its output takes ab_y, by the latest-input rule. Its driver, the NAND2 of A and B, has the greatest logical-effort delay of the three drivers (g·h + p = 3.48 τ against 3.30 τ for the larger NAND2 of C and D and 2.29 τ for the inverter of E), so ab_y arrives last and finds sum_n1 and sum_n2 already discharged. e_y arrives first and drives the device on VSS.
+
+The scales of the first stages were found on the extracted cell, because a gate-area estimate was far off. A NAND2 at s = 2.4 gave 8.5 fF a pin in a schematic run, where AOI221_X1's A, whose pull-up sits in a series chain, has 6.34 fF. The table gives the pin capacitance of the typical Liberty that ``make liberty`` wrote on commit COMMIT beside AOI221_X1's. The datasheet sets both corners side by side, and tests/test_aoi221_nand.py fails if a pin at tt lies outside 5%.
+
+===  ==============  ===================  ==========
+Pin  AOI221_X1 (fF)  AOI221_NAND_X1 (fF)  Difference
+===  ==============  ===================  ==========
+A    6.338           6.257                -1.3%
+B    6.402           6.511                +1.7%
+C    6.922           6.706                -3.1%
+D    6.548           6.630                +1.2%
+E    5.435           5.473                +0.7%
+===  ==============  ===================  ==========
+
+The wiring of each pin is part of its capacitance (1.2 to 1.5 fF in the extracted netlist). C and D use the NAND2 order C C D D, in which both pins join two neighbouring gates on the lowest track. In the order D C C D, D's pin had to pass above C's, which gave D 0.33 fF more wiring than C, and no single scale put both within 5% of AOI221_X1's C and D (C is the larger there).
+
+Column order
+~~~~~~~~~~~~
+
+The recipe takes each stage's columns from ``hitox.euler.search`` with the stage's folding, in an order that the tool ranks first, and stops with an error otherwise. The stages are placed side by side in the lower half of the cell, in the order ab, sum, out, e, cd, with the gate contacts and pins above the p strip as in the single-stage cells. The upper half holds no devices.
+
+=====  ===================================================  ============================================================
+Stage  Gates in column order                                Strips (n, then p)
+=====  ===================================================  ============================================================
+ab     B A A B                                              VSS ab_n1 ab_y ab_n1 VSS, VDD ab_y VDD ab_y VDD
+sum    ab_y three times, cd_y three times, e_y three times  sum_y n1 sum_y n1 n2 n1 n2 VSS n2 VSS, VDD and sum_y in turn
+out    sum_y sum_y                                          VSS Y VSS, VDD Y VDD
+e      E E                                                  VSS e_y VSS, VDD e_y VDD
+cd     C C D D                                              cd_n1 cd_y cd_n1 VSS cd_n1, VDD cd_y VDD cd_y VDD
+=====  ===================================================  ============================================================
+
+The NAND3's n1 and n2 are sum_n1 and sum_n2. The NAND3 is folded three times, so that its 0.55 fingers fit the n zone above the strap beneath it, and its order groups each input's three columns. Neighbouring stages share a supply node where both end on it. The strips break three times: the n strip between ab and sum and between e and cd, and the p strip between sum and out.
+
+Width
+~~~~~
+
+The cell is 41 sites (19.68) wide, against AOI221_X1's 20. Its 21 gate columns need 19.47 by the rules of AOI221_X1's width table: two cell ends of 0.670, 17 steps of 0.830 over a shared contact and three of 1.340 across a break, with half of Act.b at each side. The least width is 40.6 sites. The nine columns of the NAND3 set most of it, and the three breaks cost 1.53 (3.2 sites). The remaining 0.21 is split between the two sides, so the first gate is centred at x = 0.775.
+
+Where a shared node joins fingers of different widths (out and e, e and cd), the wider finger's Activ above the narrower one stops Gat.d (0.07) from the neighbour's poly, and the node's contacts lie in the width that both share.
+
+Wiring
+~~~~~~
+
+Each stage's output joins its n and p drains across the band between the strips, so a wire in that band reaches only the stages beside its own, and no Metal1 wire crosses the VDD rail to the gate contacts above the p strip. ab_y and sum_y reach the NAND3 and the output inverter beside them in the band, where a gate contact on the level takes them into the poly column. cd_y and e_y cannot: the NAND3 has three inputs and an output but only two neighbours. Each climbs on Metal2 from its stage, over the VDD rail, to a Metal1 track above the p strip that runs to its NAND3 columns. The two Metal2 runs are drawn whole as obstructions in the LEF (Via1 and Metal2), and they take two of the cell's 41 Metal2 tracks from the router over their length.
+
+=====  ==========  =================  =========================================
+Net    Metal2 x    y                  From, to
+=====  ==========  =================  =========================================
+e_y    14.64       1.995 to 6.025     e's drains on L3, track T3 at 5.88
+cd_y   17.52       2.335 to 6.445     cd's drain run on L4, track T4 at 6.30
+=====  ==========  =================  =========================================
+
+The band between the strips is drawn from a wiring picture (``BAND`` in the recipe), and the zone above the p strip from a second one (``UPPER``), each one point at every contact and gate column, as for AOI221_SPLIT_X1.
+
+======  ===============  ===================================================================
+Level   y                Nets
+======  ===============  ===================================================================
+UNDER   0.44 to 0.60     ab_n1, sum_n1 and cd_n1 under the n strip, M1.e from the VSS rail
+L1      1.38 to 1.54     sum_n2, and cd_n1 between its last two nodes
+L2      1.72 to 1.88     sum_y, from its drains to the output inverter's gate contact
+L3      2.06 to 2.22     ab_y, from its drains to the NAND3's first gate contact, and e_y's
+                         Via1
+L4      2.40 to 2.56     cd_y's drains and its Via1
+T1      4.93 to 5.145    gate contacts, pins A, C, D and E, and the NAND3 and inverter groups
+T2      5.355 to 5.565   pin B, above A
+T3      5.775 to 5.985   e_y, from its Metal2 to the NAND3's E columns
+T4      6.195 to 6.405   cd_y, from its Metal2 to the NAND3's C·D columns
+======  ===============  ===================================================================
+
+The n strip lies 0.76 above its zone's floor, as in the single-stage cells, to make room for UNDER. Y is the output inverter's drain column, with a bar on the Metal1 track at 2.52 (12.43 to 13.57) for its access points.
+
+Every signal pin holds Via1 access points on the track grid clear of the two Metal2 runs (hitox.access on lef/AOI221_NAND_X1.lef):
+
+====  ================================
+Pin   Access points
+====  ================================
+A     2, on the track at 5.04
+B     4, on the track at 5.46
+C     2, on the track at 5.04
+D     1, at (18.48, 5.04)
+E     2, on the track at 5.04
+Y     2, on the track at 2.52
+====  ================================
+
+tests/test_aoi221_nand.py compares the devices with the stages' networks and the chapter's rule, the scales with a hand calculation of logical effort, the NAND3's order with the latest-input rule and each stage's order with the tool's first rank, and checks the width in sites, the four Activ islands of each strip, the two Metal2 runs and their LEF obstructions, the access points and the pin capacitance against AOI221_X1.

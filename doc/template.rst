@@ -33,7 +33,7 @@ In plain cells a pull-up finger starts at the bottom of the p zone. Its drain co
 Budget
 ------
 
-tests/test_template.py checks three inequalities for every planned cell (INV_X1, AOI221_X1, AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1 and BUF_X2) at the mu of tech/mu.toml, and that every device and finger lies between 0.30 and 10 um. The planned devices come from hitox.plan, which sizes each device as kn·u or mu·kp·u and folds it into as many fingers as its zone needs. The NAND variant's first stage matches AOI221_X1's pin gate area and its later stages share the effort of a four-inverter load equally. These sizes are first estimates that the NAND variant's own step replaces.
+tests/test_template.py checks three inequalities for every planned cell (INV_X1, AOI221_X1, AOI221_SPLIT_X1, AOI221_NAND_X1, AOI221_HARD_X1 and BUF_X2) at the mu of tech/mu.toml, and that every device and finger lies between 0.30 and 10 um. The planned devices come from hitox.plan, which sizes each device as kn·u or mu·kp·u and folds it into as many fingers as its zone needs. AOI221_NAND_X1 is drawn, so its devices and fingers are taken from its recipe (doc/cells.rst).
 
 ============================  ===================  ==============================================
 Inequality                    Zone                 Limit at the committed frame

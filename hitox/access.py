@@ -70,8 +70,55 @@ def tracks(low, high, pitch, offset):
     return [round(offset + index * pitch, 6) for index in range(first, last + 1)]
 
 
-def access_points(rects, frame):
-    """Crossings of Metal1 and Metal2 tracks where a Via1 fits inside one of the rectangles."""
+def obstructions(text, layer="Metal2"):
+    """Rectangles of one layer in each macro's OBS of a LEF text: {macro: [(x0, y0, x1, y1)]}."""
+    found, macro, inside, current = {}, None, False, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if match := MACRO.match(line):
+            macro, inside = match.group(1), False
+            found.setdefault(macro, [])
+        elif words == ["OBS"]:
+            if macro is None:
+                raise ValueError(f"line {number}: OBS outside a MACRO")
+            inside, current = True, None
+        elif inside and words == ["END"]:
+            inside = False
+        elif inside and words and words[0] == "LAYER":
+            match = LAYER.match(line)
+            if not match:
+                raise ValueError(f"line {number}: cannot read {line.strip()!r}")
+            current = match.group(1)
+        elif inside and words and words[0] == "RECT":
+            match = RECT.match(line)
+            if not match or current is None:
+                raise ValueError(f"line {number}: cannot read {line.strip()!r} in the OBS of {macro}")
+            box = tuple(float(value) for value in match.groups())
+            if not (box[0] < box[2] and box[1] < box[3]):
+                raise ValueError(f"line {number}: empty rectangle {line.strip()!r}")
+            if current == layer:
+                found[macro].append(box)
+        elif inside and words:
+            raise ValueError(f"line {number}: cannot read {line.strip()!r} in the OBS of {macro}")
+    return found
+
+
+def blocked(x, y, obstacles, frame):
+    """Whether the Metal2 landing of a Via1 at x, y comes within Metal2 spacing of an obstruction."""
+    half = frame.rule("v1_a") / 2
+    landing = (half + frame.rule("m2_c"), half + frame.rule("m2_c1"))
+    space = frame.rule("m2_b")
+    for x0, y0, x1, y1 in obstacles:
+        dx = max(x0 - (x + landing[0]), (x - landing[0]) - x1, 0)
+        dy = max(y0 - (y + landing[1]), (y - landing[1]) - y1, 0)
+        if (dx * dx + dy * dy) ** 0.5 < space - 1e-9:
+            return True
+    return False
+
+
+def access_points(rects, frame, obstacles=()):
+    """Crossings of Metal1 and Metal2 tracks where a Via1 fits inside one of the rectangles and its
+    Metal2 keeps clear of the cell's Metal2 obstructions."""
     half = frame.rule("v1_a") / 2
     side, cap = frame.rule("v1_c"), frame.rule("v1_c1")
     grid = frame.tracks
@@ -82,6 +129,8 @@ def access_points(rects, frame):
                 left, right = x - half - x0, x1 - x - half
                 bottom, top = y - half - y0, y1 - y - half
                 if min(left, right, bottom, top) < side - 1e-9:
+                    continue
+                if blocked(x, y, obstacles, frame):
                     continue
                 if min(left, right) >= cap - 1e-9 or min(bottom, top) >= cap - 1e-9:
                     points.add((x, y))
@@ -95,6 +144,7 @@ def unreachable(text, frame, supplies=SUPPLIES):
     and the LEF must have no signal pin that the recipe lacks.
     """
     faults = []
+    obstacles = obstructions(text)
     for macro, pins in pin_rectangles(text).items():
         try:
             expected = [pin for pin in build.recipe(macro).PINS if pin not in supplies]
@@ -106,7 +156,7 @@ def unreachable(text, frame, supplies=SUPPLIES):
                 faults.append(f"{macro} {pin}: in the recipe, missing from the LEF")
             elif not pins[pin]:
                 faults.append(f"{macro} {pin}: no {PIN_LAYER} rectangle")
-            elif not access_points(pins[pin], frame):
+            elif not access_points(pins[pin], frame, obstacles.get(macro, ())):
                 faults.append(f"{macro} {pin}: no Metal1 and Metal2 track crossing holds a Via1")
         for pin in pins:
             if pin not in supplies and pin not in expected:

@@ -8,7 +8,7 @@ from hitox.schematic import subcircuit, write_cdl
 
 ROOT = template.ROOT
 CELLS = ROOT / "cells"
-LIBRARY = ["INV_X1", "TAP", "TIEL", "FILL1", "AOI221_X1", "AOI221_SPLIT_X1"]
+LIBRARY = ["INV_X1", "TAP", "TIEL", "FILL1", "AOI221_X1", "AOI221_SPLIT_X1", "AOI221_NAND_X1"]
 VIEWS = ("gds", "cdl", "lef")
 GENERATOR = "python -m hitox.build"
 
@@ -38,7 +38,8 @@ def build(names, out, views, frame):
             text = subcircuit(name, list(module.PINS), module.devices(frame), frame)
             write_cdl(out / "cdl" / f"{name}.cdl", text, GENERATOR)
         if "lef" in views:
-            text = lef.cell_lef(out / "gds" / f"{name}.gds", name, module.PINS, module.CLASS, frame.site["name"])
+            text = lef.cell_lef(out / "gds" / f"{name}.gds", name, module.PINS, module.CLASS, frame.site["name"],
+                                getattr(module, "OBSTRUCTIONS", ()))
             lef.write_lef(out / "lef" / f"{name}.lef", text, GENERATOR)
     if "lef" in views:
         text = lef.site_lef(frame.site["name"], frame.site["width"], frame.site["height"])

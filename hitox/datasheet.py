@@ -170,10 +170,15 @@ def picture_reference(pictures, name):
     return Path(os.path.relpath(Path(pictures).resolve() / f"{name}.png", HOME)).as_posix()
 
 
+def same_area(written, area):
+    """Whether a Liberty area, written to six significant digits, is the LEF's area."""
+    return abs(float(written) - float(f"{area:.6g}")) <= 1e-9 * max(1.0, area)
+
+
 def check_liberty(name, recipe, area, corners):
     for corner in corners:
         liberty_area = corner.cell(name).get("area")
-        if liberty_area is None or abs(float(liberty_area) - area) > 1e-4:
+        if liberty_area is None or not same_area(liberty_area, area):
             raise ValueError(f"{corner.path}: area of {name} is {liberty_area}, the LEF gives {area:g} um²")
         functions = [liberty.unquoted(pin.get("function")) for pin in corner.pins(name).values()
                      if pin.get("function") is not None]
@@ -388,6 +393,37 @@ def reference_section(name, recipe, corners):
                     "a place. No prediction is made for an input whose place is unchanged.", ""]
 
 
+# limit of the difference from the matched cell's pin capacitance at the typical corner
+MATCH_LIMIT = 0.05
+
+
+def capacitance_section(name, recipe, corners):
+    """Each input's capacitance beside the same pin of the cell the recipe matches, at both corners."""
+    reference = getattr(recipe, "MATCHES", None)
+    if reference is None:
+        return []
+    typical, slow = corners
+    columns, misses = [], {}
+    for corner in corners:
+        rows, outside = liberty.matched(corner, name, reference, MATCH_LIMIT)
+        columns.append(rows)
+        misses[corner.name] = outside
+    table_rows = []
+    for (pin, own, other, difference), (_, slow_own, slow_other, slow_difference) in zip(*columns):
+        table_rows.append([pin, figure(other / 1e-15), figure(own / 1e-15), f"{difference * 100:+.1f}",
+                           figure(slow_other / 1e-15), figure(slow_own / 1e-15), f"{slow_difference * 100:+.1f}"])
+    lines = section("Input capacitance")
+    lines += [f"{name} is sized so that each input matches the same pin of {reference} within "
+              f"{MATCH_LIMIT * 100:g}% at {typical.label}. The table gives both cells' Liberty pin capacitance "
+              "in fF and the difference in percent.", ""]
+    lines += table(["Pin", f"{reference} {typical.name}", f"{name} {typical.name}", "Difference (%)",
+                    f"{reference} {slow.name}", f"{name} {slow.name}", "Difference (%)"], table_rows)
+    outside = misses[typical.name]
+    if outside:
+        lines += [f"Outside the limit at {typical.name}: {', '.join(outside)}.", ""]
+    return lines
+
+
 def leakage_section(name, corners):
     typical, slow = corners
     states, total = leakage(typical, name)
@@ -446,6 +482,7 @@ def page(name, command, read_corners, lef, gds, pictures):
         lines += timing_section(name, recipe, corners)
         lines += latest_input_section(name, recipe, corners)
         lines += reference_section(name, recipe, corners)
+        lines += capacitance_section(name, recipe, corners)
         lines += leakage_section(name, corners)
 
     sources = [["function", f"cells/{name}.py", "source, the cell recipe"],

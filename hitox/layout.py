@@ -9,7 +9,7 @@ from hitox.layers import layer
 from hitox.template import snap
 
 DRAWN = [
-    "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text",
+    "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2",
     "NWell", "pSD", "ThickGateOx", "prBoundary.boundary",
 ]
 

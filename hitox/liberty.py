@@ -116,3 +116,31 @@ def read(path):
     cells = {unquoted(cell.args[0]): cell for cell in library.get_groups("cell")}
     return Library(path, cells, time, capacitance, power, number(library, "nom_voltage", path),
                    number(library, "nom_temperature", path))
+
+
+def input_capacitance(library, cell):
+    """Capacitance of each input pin of a cell in farad."""
+    found = {}
+    for name, pin in library.pins(cell).items():
+        if unquoted(pin.get("direction", "")) != "input":
+            continue
+        value = pin.get("capacitance")
+        try:
+            found[name] = float(value) * library.capacitance
+        except (TypeError, ValueError):
+            raise ValueError(f"{library.path}: pin {name} of {cell} has capacitance {value!r}") from None
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise ValueError(f"{library.path}: pin {name} of {cell} has capacitance {value!r}")
+    if not found:
+        raise ValueError(f"{library.path}: {cell} has no input pin with a capacitance")
+    return found
+
+
+def matched(library, cell, reference, limit):
+    """Each input pin's capacitance beside the same pin of the reference cell, as (pin, capacitance,
+    reference capacitance, relative difference), and the pins whose difference exceeds the limit."""
+    own, other = input_capacitance(library, cell), input_capacitance(library, reference)
+    if set(own) != set(other):
+        raise ValueError(f"{library.path}: {cell} has inputs {sorted(own)} and {reference} {sorted(other)}")
+    rows = [(pin, own[pin], other[pin], own[pin] / other[pin] - 1) for pin in sorted(own)]
+    return rows, [row[0] for row in rows if abs(row[3]) > limit + 1e-12]

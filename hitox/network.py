@@ -264,3 +264,16 @@ def fold(network, fingers):
 
 def finger_widths(network):
     return {transistor.name: snap(transistor.width / transistor.fingers) for transistor in network}
+
+
+def rename(network, nets, names=None):
+    """The network of one stage of a cell: its nets renamed by nets (old name to new), and its
+    transistors by names, which defaults to the prefix MN or MP and the new name of the gate."""
+    names = names or {}
+    renamed = []
+    for transistor in network:
+        gate = nets.get(transistor.gate, transistor.gate)
+        label = names.get(transistor.name, transistor.name[:2] + gate)
+        renamed.append(replace(transistor, name=label, gate=gate, pin=nets.get(transistor.pin, transistor.pin),
+                               nodes=tuple(nets.get(node, node) for node in transistor.nodes)))
+    return Network(network.kind, renamed)

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from hitox import build
 from hitox.template import snap
 
 
@@ -26,32 +27,6 @@ class PlannedCell:
 
 def fingers_needed(width, zone):
     return max(1, math.ceil(width / zone - 1e-9))
-
-
-def nand_scale(mu, length_n, length_p):
-    """Width scale of AOI221_NAND_X1's first stage that gives pin A the gate area of AOI221_X1's pin A."""
-    single = 2 * length_n + 3 * mu * length_p
-    nand = 2 * length_n + mu * length_p
-    return single / nand
-
-
-def nand_stages(frame, fanout=4):
-    """Size factors of the NAND2, NAND3 and output inverter of AOI221_NAND_X1 by logical effort.
-
-    The NAND2 matches AOI221_X1's pin gate area; the NAND3 and the inverter share the
-    remaining effort of the path to a load of four unit inverters equally.
-    """
-    mu, length_n, length_p = frame.mu, frame.devices["length_n"], frame.devices["length_p"]
-    unit_gate = length_n + mu * length_p
-    nand2 = nand_scale(mu, length_n, length_p)
-    effort_nand2 = (2 + mu) / (1 + mu)
-    effort_nand3 = (3 + mu) / (1 + mu)
-    input_gate = nand2 * (2 * length_n + mu * length_p)
-    path = effort_nand2 * effort_nand3 * fanout * unit_gate / input_gate
-    stage = path ** (1 / 3)
-    inverter = fanout / stage
-    nand3 = effort_nand3 * inverter * unit_gate / stage / (3 * length_n + mu * length_p)
-    return {"nand2": nand2, "nand3": nand3, "inverter": inverter, "stage_effort": stage}
 
 
 def planned_cells(frame):
@@ -81,22 +56,11 @@ def planned_cells(frame):
         split.add(f"MP{half}", "p", 1.5 * wp)
     cells.append(split)
 
+    # drawn, so its recipe gives the fingers
     nand = PlannedCell("AOI221_NAND_X1")
-    stages = nand_stages(frame)
-    for pin in "ABCD":
-        width = 2 * u * stages["nand2"]
-        nand.add(f"MN{pin}", "n", width, count=fingers_needed(width, frame.n_gates.size))
-        width = wp * stages["nand2"]
-        nand.add(f"MP{pin}", "p", width, count=fingers_needed(width, frame.p_activ.size))
-    nand.add("MNEI", "n", u).add("MPEI", "p", wp)
-    for gate in ("AB", "CD", "EI"):
-        width = 3 * u * stages["nand3"]
-        nand.add(f"MN3{gate}", "n", width, count=fingers_needed(width, frame.n_gates.size))
-        width = wp * stages["nand3"]
-        nand.add(f"MP3{gate}", "p", width, count=fingers_needed(width, frame.p_activ.size))
-    for kind, width in (("n", u * stages["inverter"]), ("p", wp * stages["inverter"])):
-        zone = frame.n_gates.size if kind == "n" else frame.p_activ.size
-        nand.add(f"M{kind.upper()}Y", kind, width, count=fingers_needed(width, zone))
+    for pull in build.recipe("AOI221_NAND_X1").networks(frame):
+        for transistor in pull:
+            nand.add(transistor.name, pull.kind, transistor.width, count=transistor.fingers)
     cells.append(nand)
 
     hard = PlannedCell("AOI221_HARD_X1", ringed=True)

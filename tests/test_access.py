@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -155,3 +156,93 @@ def test_obstruction_is_not_a_pin(frame):
 def test_garbled_lef_fails(text):
     with pytest.raises(ValueError):
         access.pin_rectangles(text)
+
+
+# Metal2 obstructions
+def clearance(frame):
+    """Half size of the Via1 landing on Metal2 across and along the track, and the Metal2 spacing."""
+    half = frame.rule("v1_a") / 2
+    return half + frame.rule("m2_c"), half + frame.rule("m2_c1"), frame.rule("m2_b")
+
+
+def beside(frame, side, gap, x=0.72, y=5.04):
+    """Metal2 rectangle 0.2 deep on one side of the landing of the Via1 at x, y, gap away from it."""
+    across, along, _ = clearance(frame)
+    near = {"left": x - across - gap, "right": x + across + gap,
+            "below": y - along - gap, "above": y + along + gap}[side]
+    far = near + (0.2 if side in ("right", "above") else -0.2)
+    low, high = sorted((round(near, 6), round(far, 6)))
+    if side in ("left", "right"):
+        return (low, round(y - 0.1, 6), high, round(y + 0.1, 6))
+    return (round(x - 0.1, 6), low, round(x + 0.1, 6), high)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+@pytest.mark.parametrize("step, reached", [(-0.005, False), (0, True), (0.005, True)],
+                         ids=["inside", "at limit", "outside"])
+def test_obstruction_one_grid_step_either_side_of_the_spacing(frame, side, step, reached):
+    obstacle = beside(frame, side, clearance(frame)[2] + step)
+    assert access.blocked(0.72, 5.04, [obstacle], frame) is not reached
+    pin = box(0.72, 5.04, 0.29, 0.29)
+    assert access.access_points([pin], frame, [obstacle]) == ([(0.72, 5.04)] if reached else [])
+
+
+def test_obstruction_at_a_corner_is_measured_diagonally(frame):
+    across, along, space = clearance(frame)
+    step = math.ceil(space / math.sqrt(2) / 0.005 - 1e-9) * 0.005
+    for offset, reached in ((step, True), (step - 0.005, False)):
+        x0, y0 = round(0.72 + across + offset, 6), round(5.04 + along + offset, 6)
+        obstacle = (x0, y0, x0 + 0.2, y0 + 0.2)
+        assert access.blocked(0.72, 5.04, [obstacle], frame) is not reached
+
+
+def test_obstruction_removes_one_of_two_points(frame):
+    pin = (0.575, 4.895, 0.865, 5.605)
+    assert access.access_points([pin], frame) == [(0.72, 5.04), (0.72, 5.46)]
+    obstacle = beside(frame, "above", clearance(frame)[2] - 0.005, y=5.46)
+    assert access.access_points([pin], frame, [obstacle]) == [(0.72, 5.04)]
+
+
+def with_obstruction(text, macro, layer, rect):
+    block = f"  OBS\n    LAYER {layer} ;\n      RECT {' '.join(f'{value:g}' for value in rect)} ;\n  END\n"
+    assert text.count(f"END {macro}\n") == 1
+    return text.replace(f"END {macro}\n", block + f"END {macro}\n")
+
+
+# strap between the two crossings of pin A, within spacing of both landings
+def test_unreachable_reads_metal2_obstructions(frame):
+    text = (ROOT / "lef" / "INV_X1.lef").read_text()
+    strap = (0, 5.2, 1.44, 5.3)
+    assert access.obstructions(text) == {"INV_X1": []}
+    assert access.unreachable(with_obstruction(text, "INV_X1", "Metal1", strap), frame) == []
+    blocked = with_obstruction(text, "INV_X1", "Metal2", strap)
+    assert access.obstructions(blocked) == {"INV_X1": [strap]}
+    assert access.unreachable(blocked, frame) == ["INV_X1 A: no Metal1 and Metal2 track crossing holds a Via1"]
+
+
+def test_obstruction_of_another_macro_does_not_count(frame):
+    tap = with_obstruction((ROOT / "lef" / "TAP.lef").read_text(), "TAP", "Metal2", (0, 0, 1.92, 7.56))
+    text = (ROOT / "lef" / "INV_X1.lef").read_text() + tap
+    assert access.obstructions(text) == {"INV_X1": [], "TAP": [(0, 0, 1.92, 7.56)]}
+    assert access.unreachable(text, frame) == []
+
+
+def test_obstruction_without_metal2():
+    text = ("MACRO PROBE\n  OBS\n    LAYER Metal1 ;\n      RECT 0 0 1 1 ;\n"
+            "    LAYER Via1 ;\n      RECT 0.2 0.2 0.39 0.39 ;\n  END\nEND PROBE\n")
+    assert access.obstructions(text) == {"PROBE": []}
+    assert access.obstructions(text, "Via1") == {"PROBE": [(0.2, 0.2, 0.39, 0.39)]}
+
+
+@pytest.mark.parametrize("text", [
+    "MACRO PROBE\n  OBS\n    LAYER Metal2 ;\n      RECT 0 0 1 ;\n  END\nEND PROBE\n",
+    "MACRO PROBE\n  OBS\n      RECT 0 0 1 1 ;\n    LAYER Metal2 ;\n  END\nEND PROBE\n",
+    "MACRO PROBE\n  OBS\n    LAYER Metal2 ;\n      RECT 1 0 0 1 ;\n  END\nEND PROBE\n",
+    "MACRO PROBE\n  OBS\n    LAYER Metal2\n      RECT 0 0 1 1 ;\n  END\nEND PROBE\n",
+    "MACRO PROBE\n  OBS\n    LAYER Metal2 ;\n      POLYGON 0 0 1 0 1 1 ;\n  END\nEND PROBE\n",
+    "OBS\n  LAYER Metal2 ;\n    RECT 0 0 1 1 ;\nEND\n",
+], ids=["three numbers", "rectangle before its layer", "empty rectangle", "layer without semicolon",
+        "polygon", "no macro"])
+def test_garbled_obstruction_fails(text):
+    with pytest.raises(ValueError):
+        access.obstructions(text)

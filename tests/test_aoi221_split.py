@@ -124,7 +124,7 @@ def test_every_signal_pin_has_an_access_point(frame):
 def test_no_metal_above_metal1(layout):
     used = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()
             if not layout.top_cell().begin_shapes_rec(index).at_end()}
-    assert used == {layer(name) for name in DRAWN}
+    assert used == {layer(name) for name in DRAWN if name not in ("Via1", "Metal2")}
 
 
 @pytest.mark.parametrize("case, old, new, message", [

@@ -229,3 +229,16 @@ def test_input_without_pull_up_device_fails(monkeypatch):
 def test_reference_of_another_function_fails():
     with pytest.raises(ValueError, match="its reference AOI221_X1"):
         section(split_recipe(FUNCTION="!(A&B|C&D)"))
+
+
+# areas in the Liberty, written to six significant digits
+
+def test_area_written_to_six_digits_is_the_lef_area():
+    assert datasheet.same_area("148.781", 41 * 0.48 * 7.56)
+    assert datasheet.same_area("10.8864", 3 * 0.48 * 7.56)
+
+
+def test_area_one_digit_off_is_another_area():
+    assert not datasheet.same_area("148.782", 41 * 0.48 * 7.56)
+    assert not datasheet.same_area("148.78", 41 * 0.48 * 7.56)
+    assert not datasheet.same_area("10.8865", 3 * 0.48 * 7.56)

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from hitox import access
 from hitox.layers import layer
 from hitox.views import lef
 
@@ -326,6 +327,80 @@ def test_missing_gds(tmp_path):
         lef.cell_lef(tmp_path / "absent.gds", "INV_X1", PINS)
 
 
+# obstructions on Via1 and Metal2
+
+STRAPS = [
+    ("Metal2", db.Box(100, 6000, 1340, 6200)),
+    ("Metal2", db.Box(1100, 5000, 1340, 6100)),
+    ("Via1", db.Box(1125, 5100, 1315, 5290)),
+    ("Via1", db.Box(1125, 6005, 1315, 6195)),
+]
+DECLARED = ("Via1", "Metal2")
+
+
+@pytest.fixture
+def strapped(tmp_path):
+    return write_gds(tmp_path / "strapped.gds", inverter_shapes() + STRAPS)
+
+
+@pytest.mark.parametrize("declared, name", [((), "Metal2"), (("Via1",), "Metal2"), (("Metal2",), "Via1")])
+def test_undeclared_upper_layer_fails(strapped, declared, name):
+    with pytest.raises(ValueError, match=f"^INV_X1: shapes on {name}.drawing"):
+        lef.cell_lef(strapped, "INV_X1", PINS, obstruction_layers=declared)
+
+
+def test_declared_upper_layers_are_obstructions(inverter, strapped):
+    text = lef.cell_lef(strapped, "INV_X1", PINS, obstruction_layers=DECLARED)
+    pins, obstructions = text.split("  OBS\n")
+    assert pins == lef.cell_lef(inverter, "INV_X1", PINS).split("  OBS\n")[0]
+    assert obstructions.splitlines() == [
+        "    LAYER Metal1 ;",
+        "      RECT 0.6 5 1 5.6 ;",
+        "    LAYER Via1 ;",
+        "      RECT 1.125 5.1 1.315 5.29 ;",
+        "      RECT 1.125 6.005 1.315 6.195 ;",
+        "    LAYER Metal2 ;",
+        "      RECT 1.1 5 1.34 6 ;",
+        "      RECT 0.1 6 1.34 6.2 ;",
+        "  END",
+        "END INV_X1",
+    ]
+    assert lef.cell_lef(strapped, "INV_X1", PINS, obstruction_layers=DECLARED[::-1]) == text
+    assert access.obstructions(text) == {"INV_X1": [(1.1, 5.0, 1.34, 6.0), (0.1, 6.0, 1.34, 6.2)]}
+
+
+def test_upper_obstructions_without_metal1(tmp_path):
+    labels = extra_label("VDD", 240, 3780) + extra_label("VSS", 240, 0)
+    bare = write_gds(tmp_path / "TAP.gds", rails(480) + labels, name="TAP", width=480)
+    assert "OBS" not in lef.cell_lef(bare, "TAP", RAIL_PINS, obstruction_layers=DECLARED)
+
+    strap = [("Metal2", db.Box(0, 5000, 480, 5200))]
+    gds = write_gds(tmp_path / "STRAP.gds", rails(480) + labels + strap, name="TAP", width=480)
+    text = lef.cell_lef(gds, "TAP", RAIL_PINS, obstruction_layers=DECLARED)
+    assert text.endswith("  OBS\n    LAYER Metal2 ;\n      RECT 0 5 0.48 5.2 ;\n  END\nEND TAP\n")
+
+
+def test_metal3_cannot_be_declared(inverter):
+    with pytest.raises(ValueError, match="^INV_X1: Metal3 cannot be an obstruction layer"):
+        lef.cell_lef(inverter, "INV_X1", PINS, obstruction_layers=("Metal3",))
+    with pytest.raises(ValueError, match="^INV_X1: Metal3 cannot be an obstruction layer"):
+        lef.cell_lef(inverter, "INV_X1", PINS, obstruction_layers=DECLARED + ("Metal3",))
+
+
+# Only the drawing purpose is declared, so a Metal2 pin or label is still refused.
+@pytest.mark.parametrize("extra, message", [
+    ([("Metal3", db.Box(0, 6000, 1440, 6200))],
+     r"shapes on Metal3.drawing \(30/0\), only Metal1, Via1, Metal2 allowed$"),
+    ([("Via2", db.Box(1125, 6005, 1315, 6195))], r"shapes on Via2.drawing \(29/0\)"),
+    ([("Metal2.pin", db.Box(100, 6000, 1340, 6200))], r"shapes on Metal2.pin \(10/2\)"),
+    ([("Metal2.text", db.Text("A", 310, 2000))], r"shapes on Metal2.text \(10/25\)"),
+], ids=["metal3", "via2", "metal2 pin", "metal2 label"])
+def test_other_upper_shapes_fail_with_declaration(tmp_path, extra, message):
+    gds = write_gds(tmp_path / "INV_X1.gds", inverter_shapes() + STRAPS + extra)
+    with pytest.raises(ValueError, match=f"^INV_X1: {message}"):
+        lef.cell_lef(gds, "INV_X1", PINS, obstruction_layers=DECLARED)
+
+
 # command line
 
 def test_command_line(tmp_path, inverter):
@@ -370,3 +445,14 @@ def test_command_line_fault(capsys, tmp_path, inverter):
     assert not out.exists()
     assert capsys.readouterr().err.strip().splitlines() == [
         "python -m hitox.views.lef: INV_X1: label 'Y' at 1.03, 1.5 names no port of the cell"]
+
+
+def test_command_line_declares_obstruction_layers(capsys, tmp_path, strapped):
+    out = tmp_path / "INV_X1.lef"
+    base = ["--gds", str(strapped), "--cell", "INV_X1", "--pins", "A:INPUT Y:OUTPUT VDD:INOUT VSS:INOUT",
+            "--out", str(out)]
+    assert lef.main(base) == 1
+    assert "Metal2" in capsys.readouterr().err
+    assert lef.main(base + ["--obstructions", "Via1 Metal2"]) == 0
+    assert lef.cell_lef(strapped, "INV_X1", PINS, obstruction_layers=DECLARED) in out.read_text()
+    assert lef.main(base + ["--obstructions", "Metal3"]) == 1

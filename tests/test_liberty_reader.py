@@ -190,3 +190,47 @@ def test_garbled_table_fails(tmp_path, old, new, message):
     table = delay_table(liberty.read(changed(tmp_path, old, new)), "INV_X1", "A", "cell_rise")
     with pytest.raises(ValueError, match=message):
         liberty.lookup(table, 100, 10, "case")
+
+
+# pin capacitance against a matched cell
+
+MATCH = CASES / "liberty_match.lib"
+
+
+def test_matched_pins_inside_the_limit_either_way():
+    rows, outside = liberty.matched(liberty.read(MATCH), "STAGED", "MATCH", 0.05)
+    assert [(pin, round(difference, 6)) for pin, _, _, difference in rows] == [("A", 0.0499), ("B", -0.0499)]
+    assert rows[0][1] == pytest.approx(104.99e-15) and rows[0][2] == pytest.approx(100e-15)
+    assert outside == []
+
+
+@pytest.mark.parametrize("old, new, pin", [
+    ("capacitance : 104.99;", "capacitance : 105.01;", "A"),
+    ("capacitance : 95.01;", "capacitance : 94.99;", "B"),
+])
+def test_matched_pin_just_past_the_limit_is_outside(tmp_path, old, new, pin):
+    _, outside = liberty.matched(liberty.read(changed(tmp_path, old, new, MATCH)), "STAGED", "MATCH", 0.05)
+    assert outside == [pin]
+
+
+def test_matched_in_the_other_order_is_outside_on_the_low_side(tmp_path):
+    # 100 against 104.99 is -4.75%, and 100 against 95.01 is +5.25%
+    rows, outside = liberty.matched(liberty.read(MATCH), "MATCH", "STAGED", 0.05)
+    assert outside == ["B"]
+    assert rows[0][3] == pytest.approx(100 / 104.99 - 1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitance : 95.01;", "capacitance : x;", "pin B of STAGED has capacitance 'x'"),
+    ("capacitance : 95.01;", "capacitance : 0;", "pin B of STAGED has capacitance"),
+    ("    pin (B) {\n      direction : \"input\";\n      capacitance : 95.01;\n    }\n", "",
+     r"STAGED has inputs \['A'\] and MATCH \['A', 'B'\]"),
+])
+def test_garbled_or_missing_capacitance_fails(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        liberty.matched(liberty.read(changed(tmp_path, old, new, MATCH)), "STAGED", "MATCH", 0.05)
+
+
+def test_matched_cell_must_exist():
+    with pytest.raises(ValueError, match="no cell NOCELL"):
+        liberty.matched(liberty.read(MATCH), "NOCELL", "MATCH", 0.05)

@@ -187,3 +187,19 @@ def test_network_sizes_agree_with_the_planned_aoi221_cells():
             device = finger.device.split(".")[0]
             expected.setdefault(device, []).append(finger.width)
         assert {name: [width] * count for name, count, width in widths} == expected
+
+
+def test_rename_puts_a_stage_on_the_cell_nets():
+    pull_down, _ = nets.networks("A*B", "chapter")[0]
+    stage = nets.rename(pull_down, {"Y": "ab_y", "n1": "ab_n1", "A": "x", "B": "B"}, {"MNB": "MNAB_B"})
+    assert [(t.name, t.gate, t.pin, t.nodes) for t in stage] == [
+        ("MNx", "x", "x", ("ab_y", "ab_n1")),
+        ("MNAB_B", "B", "B", ("ab_n1", "VSS")),
+    ]
+    assert stage.kind == "n"
+
+
+def test_rename_keeps_nets_it_is_not_given():
+    _, pull_up = nets.networks("A*B", "chapter")[0]
+    stage = nets.rename(pull_up, {})
+    assert [(t.name, t.nodes) for t in stage] == [(t.name, t.nodes) for t in pull_up]

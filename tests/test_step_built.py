@@ -22,7 +22,9 @@ ARCS = {("AOI221_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
         ("AOI221_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D"),
         ("INV_X1", "A"): ({}, None),
         ("AOI221_SPLIT_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
-        ("AOI221_SPLIT_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
+        ("AOI221_SPLIT_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D"),
+        ("AOI221_NAND_X1", "A"): ({"B": 1, "C": 0, "D": 0, "E": 0}, "B&!C&!D&!E"),
+        ("AOI221_NAND_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
 
 # worst grid point of each figure in the survey of every point, sources of this test's commit
 WORST = [

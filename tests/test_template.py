@@ -111,30 +111,6 @@ def test_split_e_pull_down_halves_stay_in_range():
     assert halves == [0.30, 0.30]
 
 
-# planned sizes
-def test_nand_first_stage_matches_single_stage_gate_area():
-    frame = template.load()
-    stages = plan.nand_stages(frame)
-    length_n, length_p, mu = frame.devices["length_n"], frame.devices["length_p"], frame.mu
-    single = 2 * length_n + 3 * mu * length_p
-    nand = stages["nand2"] * (2 * length_n + mu * length_p)
-    assert nand == pytest.approx(single, rel=0.05)
-
-
-def test_nand_stage_efforts_are_equal():
-    frame = template.load()
-    stages = plan.nand_stages(frame)
-    mu, length_n, length_p = frame.mu, frame.devices["length_n"], frame.devices["length_p"]
-    unit = length_n + mu * length_p
-    load = 4 * unit
-    inverter_in = stages["inverter"] * unit
-    nand3_in = stages["nand3"] * (3 * length_n + mu * length_p)
-    effort_inverter = load / inverter_in
-    effort_nand3 = (3 + mu) / (1 + mu) * inverter_in / nand3_in
-    assert effort_inverter == pytest.approx(stages["stage_effort"])
-    assert effort_nand3 == pytest.approx(stages["stage_effort"])
-
-
 # bad input
 def test_missing_template_fails(tmp_path):
     with pytest.raises(FrameError):

@@ -24,6 +24,8 @@ RAIL_WIDTH = FRAME["rails"]["width"]
 # every purpose of these layers counts, texts included
 UPPER_LAYERS = ("Via1", "Metal2", "Via2", "Metal3", "MIM", "Vmim", "Via3", "Metal4",
                 "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+# layers above Metal1 that a cell may draw, whole, as obstructions
+OBSTRUCTION_LAYERS = ("Via1", "Metal2")
 
 
 def to_dbu(value, what):
@@ -45,13 +47,13 @@ def rect_line(box, indent):
     return f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
 
 
-def rectangles(polygon, cell):
+def rectangles(polygon, cell, name="Metal1"):
     if not polygon.is_rectilinear():
-        raise ValueError(f"{cell}: Metal1 at {polygon.bbox()} nm is not rectilinear")
+        raise ValueError(f"{cell}: {name} at {polygon.bbox()} nm is not rectilinear")
     boxes = []
     for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
         if not piece.is_box():
-            raise ValueError(f"{cell}: Metal1 at {polygon.bbox()} nm does not split into rectangles")
+            raise ValueError(f"{cell}: {name} at {polygon.bbox()} nm does not split into rectangles")
         boxes.append(piece.bbox())
     return boxes
 
@@ -106,16 +108,24 @@ def read_top(gds_path, cell):
     return layout, tops[0]
 
 
-def check_upper_layers(layout, top, cell):
+def check_upper_layers(layout, top, cell, allowed=()):
+    unknown = sorted(set(allowed) - set(OBSTRUCTION_LAYERS))
+    if unknown:
+        raise ValueError(f"{cell}: {unknown[0]} cannot be an obstruction layer; only "
+                         f"{', '.join(OBSTRUCTION_LAYERS)} can")
+    drawn = {layer(name) for name in allowed}
     upper = {layer(name)[0] for name in UPPER_LAYERS}
     names = {source: name for name, source in layer_map().items()}
     sources = sorted((layout.get_info(index).layer, layout.get_info(index).datatype, index)
                      for index in layout.layer_indexes())
     for number, datatype, index in sources:
+        if (number, datatype) in drawn:
+            continue
         if number in upper and not top.begin_shapes_rec(index).at_end():
             name = names.get((number, datatype), "upper metal")
+            allowed_names = ", ".join(("Metal1",) + tuple(allowed))
             raise ValueError(f"{cell}: shapes on {name} ({number}/{datatype}), "
-                             "only Metal1 is allowed")
+                             f"only {allowed_names} allowed")
 
 
 def outline(layout, top, cell):
@@ -211,7 +221,7 @@ def port_metal(layout, top, cell, pins, outline_box):
     return ports, sorted(obstructions, key=box_key)
 
 
-def cell_lef(gds_path, cell, pins, cell_class="CORE", site=SITE_NAME):
+def cell_lef(gds_path, cell, pins, cell_class="CORE", site=SITE_NAME, obstruction_layers=()):
     pins = dict(pins)
     if cell_class not in CLASSES:
         raise ValueError(f"{cell}: class {cell_class!r} is not one of {', '.join(CLASSES)}")
@@ -221,7 +231,7 @@ def cell_lef(gds_path, cell, pins, cell_class="CORE", site=SITE_NAME):
                              f"not one of {', '.join(DIRECTIONS)}")
 
     layout, top = read_top(gds_path, cell)
-    check_upper_layers(layout, top, cell)
+    check_upper_layers(layout, top, cell, obstruction_layers)
     box = outline(layout, top, cell)
     ports, obstructions = port_metal(layout, top, cell, pins, box)
 
@@ -245,9 +255,15 @@ def cell_lef(gds_path, cell, pins, cell_class="CORE", site=SITE_NAME):
             lines += [rect_line(rect, "        ") for rect in boxes]
             lines.append("    END")
         lines.append(f"  END {name}")
-    if obstructions:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [rect_line(rect, "      ") for rect in obstructions]
+    upper = {name: sorted((box for polygon in region_on(layout, top, name).merged().each()
+                           for box in rectangles(polygon, cell, name)), key=box_key)
+             for name in OBSTRUCTION_LAYERS if name in obstruction_layers}
+    if obstructions or any(upper.values()):
+        lines.append("  OBS")
+        for name, boxes in (("Metal1", obstructions), *upper.items()):
+            if boxes:
+                lines.append(f"    LAYER {name} ;")
+                lines += [rect_line(rect, "      ") for rect in boxes]
         lines.append("  END")
     lines.append(f"END {cell}")
     return "\n".join(lines) + "\n"
@@ -312,6 +328,8 @@ def main(argv=None):
     parser.add_argument("--cell", help="top cell name")
     parser.add_argument("--pins", help='ports and directions, such as "A:INPUT Y:OUTPUT"')
     parser.add_argument("--class", dest="cell_class", default="CORE", choices=CLASSES)
+    parser.add_argument("--obstructions", default="",
+                        help=f"layers above Metal1 written whole as OBS, from {' '.join(OBSTRUCTION_LAYERS)}")
     parser.add_argument("--out", required=True, help="LEF file to write")
     arguments = parser.parse_args(argv)
 
@@ -331,7 +349,8 @@ def main(argv=None):
         parser.error(str(error))
 
     try:
-        text = cell_lef(arguments.gds, arguments.cell, pins, arguments.cell_class)
+        text = cell_lef(arguments.gds, arguments.cell, pins, arguments.cell_class,
+                        obstruction_layers=tuple(arguments.obstructions.split()))
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
