@@ -19,6 +19,10 @@ SITES = 41
 MATCHES = "AOI221_X1"
 # Metal2 of the two nets that climb from the band, declared whole as obstructions
 OBSTRUCTIONS = ("Via1", "Metal2")
+# For the characteriser: the output inverter's scale, which sets the step limit, and ab_y, cd_y and
+# e_y, which go on charging after a rising Y has arrived, so rising windows are never cut short.
+DRIVE = 2.7
+INNER_STAGES = True
 
 MODE = "chapter"
 

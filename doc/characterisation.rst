@@ -62,7 +62,7 @@ For each cell and corner, one ngspice process computes every input vector's oper
 
 Inner nodes of a series stack keep the charge of an earlier edge for a long time. A pull-up node that only pMOS devices pull low stalls near their threshold and then decays over microseconds, so an edge measured shortly after another one starts from a state that slow-control inputs, which sit still for seconds, never leave. Starting from the operating point gives the settled state that the tables must hold.
 
-Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end. A rising output's transient ends earlier, at the first time point after the ramp at which the output lies within 0.5% of VDD (ngspice's ``stop when``), and its energy then takes off the load's charge as delivered by that time. A falling output runs its whole window, because the inner nodes of its stack go on drawing supply charge after it arrives (section Step control and windows). The step limit of each transient is 3 ps a unit load, in whole picoseconds from 2 to 20 ps, plus 1 fs, with ``.options trtol=1 chgtol=1e-18``. The ramp needs no term of its own, because ngspice breaks at its corners. A pool of worker processes, one a core that the process may use (``--jobs``), runs the processes, and every ngspice run has one thread.
+Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end. A rising output's transient ends earlier, at the first time point after the ramp at which the output lies within 0.5% of VDD (ngspice's ``stop when``), and its energy then takes off the load's charge as delivered by that time. A falling output runs its whole window, because the inner nodes of its stack go on drawing supply charge after it arrives (section Step control and windows). So does every output of a cell whose recipe sets ``INNER_STAGES``, because its inner stages go on charging their nodes after Y has arrived. The step limit of each transient is 3 ps a unit load for each INV_X1 of the output's drive (``DRIVE`` in the recipe, 1 unless set), in whole picoseconds from 2 to 20 ps, plus 1 fs, with ``.options trtol=1 chgtol=1e-18``. The ramp needs no term of its own, because ngspice breaks at its corners. A pool of worker processes, one a core that the process may use (``--jobs``), runs the processes, and every ngspice run has one thread.
 
 A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', every measurement succeeds, and each transient's last time point equals its stop time. A rising output's transient may instead end after its ramp and before its stop time, but only where the log shows its stop condition met and the output lies within 0.5% of VDD, and the number of transients that end early must equal the number of stop conditions met. Anything else stops the characteriser with the run folder named. Every delay and slew must be positive. The leakage run also checks that the output in every vector is the value the cell's function gives, within 2% of VDD.
 
@@ -246,9 +246,9 @@ The unit tests (``tests/test_char.py``, ``tests/test_char_limits.py``, ``tests/t
 - the Liberty writer puts unequal rise and fall energies, delays and slews into their own groups and unequal leakage states under their own ``when``, with ``cell_leakage_power`` their mean;
 - the default arc takes the slowest state and the pin capacitance the greatest, with the states in both orders.
 - the pin capacitance is read at the nominal point of a two-point table, not at its first point;
-- the step limit is 3 ps a unit load, 18 ps at six loads and 20 ps from seven, and 2 ps at none, and every arc deck carries ``trtol=1`` and ``chgtol=1e-18``;
+- the step limit is 3 ps a unit load, 18 ps at six loads and 20 ps from seven, and 2 ps at none, and every arc deck carries ``trtol=1`` and ``chgtol=1e-18``; on an output of 2.7 INV_X1 it is 2 ps at one and two loads and 18 ps at sixteen, and the drive that turns 16 loads from 20 ps to 19 ps lies between 2.46 and 2.47;
 - ``on_step`` holds within a thousandth of a whole number of steps and not at 0.0011, and a window end that lies on a whole number of steps from zero (120 ps and 1881 ps at 2.001 ps) is moved on to 2002 ps;
-- a stop condition stands only before a rising output's transient and only after its ramp; a rising output that ends early passes 0.49% from VDD and fails 0.51% from it, a falling output that ends early fails, and an early rise takes off the load's charge at its end;
+- a stop condition stands only before a rising output's transient and only after its ramp; a rising output that ends early passes 0.49% from VDD and fails 0.51% from it, a falling output that ends early fails, and an early rise takes off the load's charge at its end; a cell with ``INNER_STAGES`` declares no stop condition, and its rising output fails if it ends early; a ``DRIVE`` below 0.5 or above 16 INV_X1, or one that is not a number, fails;
 - ``hitox.spice`` accepts a halt only where the deck declares it, the log shows its stop condition met and the transient ends inside its declared span, and fails an early end that no stop condition explains.
 
 Step control and windows
@@ -467,3 +467,71 @@ A falling output of AOI221_X1 misses the energy goal by 3 to 5 times when its wi
 The early end also leaves out the input charge that the last 0.5% of the output swing couples back through the gates. On AOI221_X1's E with the other inputs low, at the nominal point at tt, it takes about 0.25% off the input-fall charge, so E's pin capacitance reads 5.435 fF against 5.442 fF with every transient at 0.25 ps and full windows (runs on the sources of commit 77f700d). The Liberty of commit 54bba40 gave 5.480 fF, 0.7% high, with the earlier step rule.
 
 A flat stretch that ends on a breakpoint or on the stop time after a whole number of steps can end in a last step of a few ulps, which ngspice reports as 'Timestep too small' (design-review row C1). The extra femtosecond of the step limit keeps the steps off the deck's whole-picosecond times, and a window end that still lies on a whole number of steps is moved on by 1 ps. The stop times of the original finding name no run. On the deck of commit 694ef3e (AOI221_X1's A arc with B high, 0.025 ns and 16 unit loads, at tt) all 41 stop times from 5.600 to 5.640 ns in 1 ps steps ran clean both with a limit of exactly 2 ps and with 2.001 ps, so the abort was not reproduced there, and the guard was kept because it costs nothing.
+
+Staged cells
+~~~~~~~~~~~~
+
+AOI221_NAND_X1 drives Y from an inverter of 2.7 INV_X1 (doc/cells.rst), and its inner stages switch before Y does. The survey of its A arc (B high, the others low) and E arc (the others low) with the rules above missed the goals at both corners. At 0.025 ns and two loads at tt, its rising output's transition was 1.76 times the goal, because the output's time constant is 2.7 times shorter than the 3 ps a load was set for. At one load its rising output's energy was 2.3 to 3.7 times the goal, because ab_y and e_y are still charging when Y comes within 0.5% of VDD, so the early end leaves their last supply charge out. Four variants were run at eleven points of the survey (a script that was not committed, on the sources and extracted cells of commit 298a4e4):
+
+.. list-table:: AOI221_NAND_X1, share of each goal at the points where the first rules missed most
+   :header-rows: 1
+
+   * - Point
+     - Load only, early rise
+     - Load only, whole windows
+     - Load over drive, whole windows
+   * - A, tt, 0.025 ns, 2 loads, rise
+     - transition 1.76, energy 2.26
+     - transition 1.76, energy 0.01
+     - transition 0.22, energy 0.00
+   * - A, tt, 0.025 ns, 1 load, rise
+     - transition 0.80, energy 3.67
+     - transition 0.80, energy 0.01
+     - transition 0.34, energy 0.00
+   * - A, ss, 0.1 ns, 1 load, rise
+     - energy 3.69
+     - energy 0.00
+     - energy 0.00
+   * - E, tt, 1.6 ns, 2 loads, rise
+     - transition 1.68
+     - transition 1.68
+     - transition 0.23
+   * - E, ss, 1.6 ns, 4 loads, rise
+     - transition 1.19
+     - transition 1.19
+     - transition 0.16
+
+A fourth variant with a floor of 1 ps instead of 2 ps brought the transitions at one load down to 0.03 to 0.09 but changed no worst figure, so the floor stays. The recipe therefore sets ``DRIVE = 2.7`` and ``INNER_STAGES = True``: the step limit is 3 ps a load over the drive, and every window runs whole. The other cells keep their rules and their Liberty figures.
+
+The survey of both arcs at both corners with these rules, on the sources of commit COMMIT, puts every grid point inside the goals:
+
+.. list-table:: AOI221_NAND_X1, worst share of each goal over the grid, both edges
+   :header-rows: 1
+
+   * - Arc
+     - Corner
+     - Delay
+     - Transition
+     - Energy
+   * - A
+     - tt
+     - 0.12 (0.05 ns, 16 loads, rise)
+     - 0.51 (0.025 ns, 16 loads, rise)
+     - 0.04 (0.025 ns, 16 loads, rise)
+   * - A
+     - ss
+     - 0.08 (0.025 ns, 16 loads, rise)
+     - 0.25 (0.05 ns, 8 loads, rise)
+     - 0.04 (0.4 ns, 16 loads, fall)
+   * - E
+     - tt
+     - 0.12 (0.025 ns, 16 loads, rise)
+     - 0.55 (1.6 ns, 8 loads, rise)
+     - 0.04 (0.1 ns, 16 loads, rise)
+   * - E
+     - ss
+     - 0.07 (0.05 ns, 16 loads, rise)
+     - 0.24 (0.025 ns, 16 loads, rise)
+     - 0.04 (0.1 ns, 8 loads, fall)
+
+CI runs the four worst transitions again in test_worst_point_meets_the_accuracy_goal, with the two points where the first rules missed most, so that a lost ``DRIVE`` or ``INNER_STAGES`` fails it. The smaller steps and whole windows cost time: the characteriser took 390 s for AOI221_NAND_X1 and INV_X1 at both corners on two cores with the first rules and 631 s with these (``python -m hitox.char --jobs 2`` on cores 2 and 3, on the same extracted cells).

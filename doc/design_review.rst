@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.2, R3.3 and R3.4 from a third review of the plan, and rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.2, R3.3 and R3.4 from a third review of the plan, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, and row N1 from the survey of AOI221_NAND_X1's arcs against such transients.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ This table follows every fault that was found in the plan before or while it was
      - low
      - The energy goal is 1% or 0.01 fC of supply charge, whichever is larger, and INV_X1 is in the step test.
      - tests/test_step_built.py (test_energy_goal_takes_the_larger_of_one_percent_and_the_floor, and INV_X1's worst energy point, 0.4 ns and sixteen loads with the output falling, at 0.55 of its goal at tt). BUF_X2 joins the step test when it is built (pending row plan:cell:BUF_X2).
+   * - N1
+     - The survey of AOI221_NAND_X1 against 0.25 ps runs missed the characteriser's goals with the rules set on the single-stage cells: 1.76 times the transition goal at 0.025 ns and two loads (rising output, tt), because its output inverter of 2.7 INV_X1 makes the output's time constant 2.7 times shorter, and 3.7 times the energy goal at one load, because its inner stages are still charging when a rising Y comes within 0.5% of VDD.
+     - medium
+     - The step limit is 3 ps a load over the output's drive (``DRIVE`` in the recipe), and a cell whose recipe sets ``INNER_STAGES`` runs every window whole. The worst figures are 0.12, 0.55 and 0.04 of the delay, transition and energy goals (doc/characterisation.rst, section Staged cells), for 1.6 times the characterisation time of AOI221_NAND_X1.
+     - tests/test_step_built.py (AOI221_NAND_X1's four worst transitions and the two points where the first rules missed most, in CI) and its survey, and tests/test_char.py and tests/test_char_limits.py (the step limit over the drive, whole windows and the DRIVE range).

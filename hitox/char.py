@@ -45,7 +45,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SLEW_DERATE = SLEW_HIGH - SLEW_LOW
 
 START = 20e-12
-# step limit: 3 ps a unit load, from 2 ps to 20 ps
+# step limit: 3 ps a unit load for each INV_X1 of output drive, from 2 ps to 20 ps
 STEP_PER_FANOUT = 3e-12
 STEP_LEAST, STEP_MOST = 2e-12, 20e-12
 # ngspice's default chgtol of 1e-14 C exceeds every charge in these cells
@@ -102,6 +102,8 @@ class Cell:
     ports: list
     area: float
     netlist: Path = None
+    drive: float = 1.0
+    early_rise: bool = True
 
     @property
     def physical_only(self):
@@ -142,7 +144,12 @@ def load_cell(name, netlists):
     missing = set(module.PINS) - set(ports)
     if missing:
         raise CharError(f"{name}: extracted netlist lacks ports {sorted(missing)}")
-    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve())
+    drive = getattr(module, "DRIVE", 1.0)
+    if not isinstance(drive, (int, float)) or not 0.5 <= drive <= 16:
+        raise CharError(f"{name}: DRIVE of {drive!r} INV_X1 is not a number from 0.5 to 16")
+    # where an inner stage settles after Y, the rising output's window stays whole
+    early_rise = not getattr(module, "INNER_STAGES", False)
+    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve(), float(drive), early_rise)
 
 
 def subcircuit_ports(netlist, name):
@@ -163,15 +170,16 @@ def instance(cell, nodes):
     return f"xdut {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}"
 
 
-def step_limit(fanout):
-    """Step limit in whole picoseconds and 1 fs.
+def step_limit(fanout, drive=1.0):
+    """Step limit in whole picoseconds and 1 fs, for a load of fanout INV_X1 inputs on an output of
+    drive INV_X1.
 
     The ramp needs no term of its own, because ngspice breaks at its corners. A flat stretch that
     ends on a breakpoint or the stop time after a whole number of steps can end in a last step of a
     few ulps, which ngspice reports as 'Timestep too small'. The extra femtosecond keeps the steps
     off the whole-picosecond times of the deck.
     """
-    picoseconds = round(fanout * STEP_PER_FANOUT * 1e12)
+    picoseconds = round(fanout * STEP_PER_FANOUT / drive * 1e12)
     return min(STEP_MOST, max(STEP_LEAST, picoseconds * 1e-12)) + 1e-15
 
 
@@ -206,15 +214,15 @@ class Point:
         return self.first + self.slew * 1e-9
 
 
-def point(slew, fanout, unit_load):
+def point(slew, fanout, unit_load, drive=1.0):
     load = fanout * unit_load
     # whole picoseconds, so the deck's times and the stop check agree exactly
-    stop = window_end(START + slew * 1e-9, settle_time(load), step_limit(fanout))
+    stop = window_end(START + slew * 1e-9, settle_time(load), step_limit(fanout, drive))
     return Point(slew, fanout, load, START, stop)
 
 
-def grid(unit_load):
-    return [point(slew, fanout, unit_load) for slew, fanout in itertools.product(SLEWS, FANOUTS)]
+def grid(unit_load, drive=1.0):
+    return [point(slew, fanout, unit_load, drive) for slew, fanout in itertools.product(SLEWS, FANOUTS)]
 
 
 EDGES = ("r", "f")
@@ -251,10 +259,10 @@ def arc_deck(cell, pin, side, corner, points, options=()):
             lines += [f"alterparam slew={point.slew}n", f"alterparam load={point.load:.6g}",
                       f"alterparam before={before:g}", f"alterparam after={after:g}", "reset", "delete all"]
             into = "rise" if output_rises(cell, pin, side, edge) else "fall"
-            if into == "rise":
+            if into == "rise" and cell.early_rise:
                 # a falling output's inner nodes go on drawing supply charge after it arrives, so only a rise ends early
                 lines.append(f"stop when time > {point.ramp_end:.6g} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
-            lines.append(f"tran {step_limit(point.fanout) * 1e15:.0f}f {point.stop:.6g}")
+            lines.append(f"tran {step_limit(point.fanout, cell.drive) * 1e15:.0f}f {point.stop:.6g}")
             trig = "rise" if edge == "r" else "fall"
             name = f"{edge}_{index}"
             lines.append(f"meas tran d{name} trig {source} val={half} {trig}=1 targ {out} val={half} {into}=1")
@@ -269,12 +277,13 @@ def arc_deck(cell, pin, side, corner, points, options=()):
 
 
 def stop_times(cell, pin, side, points):
-    """Stop times of the falling outputs' transients, and the span in which each rising output's may halt."""
+    """Stop times of the transients that run their whole window, and the span in which each rising output's
+    may halt where the cell's rising outputs end early."""
     stops, halts = {}, {}
     for index, point in enumerate(points):
         for edge in EDGES:
             name = f"tlast_{edge}_{index}"
-            if output_rises(cell, pin, side, edge):
+            if output_rises(cell, pin, side, edge) and cell.early_rise:
                 halts[name] = (point.ramp_end, point.stop)
             else:
                 stops[name] = point.stop
@@ -367,7 +376,7 @@ def arc_result(task, figures):
             at = f"at slew {point.slew} ns and load {point.load:.4g} F ({task.folder})"
             if abs(final / vdd - rises) > SETTLED:
                 raise CharError(f"{where}: output at {final:.4g} V has not settled {at}")
-            if last < point.stop * (1 - 1e-6) and not (rises and final >= (1 - RISE_BAND) * vdd):
+            if last < point.stop * (1 - 1e-6) and not (rises and cell.early_rise and final >= (1 - RISE_BAND) * vdd):
                 raise CharError(f"{where}: transient ended at {last:.6g} s with the output at {final:.4g} V, "
                                 f"short of its window and of VDD {at}")
             if delay <= 0 or transition <= 0:
@@ -420,7 +429,7 @@ def characterise(cells, corner, folder, unit, jobs, options=()):
         owners.append((cell.name, "leakage", None))
         for pin, side, sense in cell.arcs():
             run_folder = Path(folder) / corner.name / cell.name / f"{pin}_{state_name(side)}"
-            tasks.append(Task("arc", cell, corner, run_folder, pin, side, points, options))
+            tasks.append(Task("arc", cell, corner, run_folder, pin, side, grid(unit, cell.drive), options))
             owners.append((cell.name, "arc", (pin, side, sense)))
     results = pool_map(tasks, jobs)
     measured = {cell.name: {"leakage": None, "arcs": []} for cell in cells}

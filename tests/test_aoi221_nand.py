@@ -179,8 +179,10 @@ def test_every_signal_pin_has_an_access_point_clear_of_the_metal2(frame):
     pins = access.pin_rectangles(text)[NAME]
     obstacles = access.obstructions(text)[NAME]
     assert sorted(name for name in pins if name not in ("VDD", "VSS")) == sorted(SIGNALS)
-    for name in SIGNALS:
-        assert access.access_points(pins[name], frame, obstacles), name
+    counts = {name: len(access.access_points(pins[name], frame, obstacles)) for name in SIGNALS}
+    assert counts == {"A": 2, "B": 4, "C": 2, "D": 1, "E": 2, "Y": 2}
+    # the Metal2 of e_y runs between the two gates of E
+    assert len(access.access_points(pins["E"], frame)) == 3
 
 
 # pin capacitance against AOI221_X1
@@ -189,3 +191,8 @@ def test_every_pin_matches_the_single_stage_cell_within_5_percent():
     rows, outside = liberty.matched(liberty.read(TYPICAL), NAME, "AOI221_X1", 0.05)
     assert [row[0] for row in rows] == ["A", "B", "C", "D", "E"]
     assert outside == []
+
+
+def test_drive_for_the_step_limit_is_the_output_inverter(frame, recipe):
+    assert recipe.DRIVE == pytest.approx(recipe.effort(frame.mu)["scales"]["out"], abs=0.05)
+    assert recipe.INNER_STAGES is True

@@ -259,3 +259,69 @@ def test_inner_nodes_start_at_the_operating_point_of_the_vector_before_the_edge(
     assert 0.3 < settled["v(xdut.p1)"] < 2.0
     for node in ("p1", "p2", "n1"):
         assert transient[f"start_{node}_f"] == pytest.approx(settled[f"v(xdut.{node})"], abs=1e-3)
+
+
+@pytest.mark.parametrize("fanout, drive, step", [
+    (1, 2.7, 2), (2, 2.7, 2), (4, 2.7, 4), (8, 2.7, 9), (16, 2.7, 18), (16, 2.4, 20), (16, 2.46, 20),
+    (16, 2.47, 19), (4, 1.0, 12), (1, 0.5, 6),
+])
+def test_step_limit_shrinks_with_the_output_drive(fanout, drive, step):
+    assert char.step_limit(fanout, drive) == pytest.approx(step * 1e-12 + 1e-15, abs=1e-20)
+
+
+def test_grid_of_a_strong_output_keeps_its_windows_off_its_own_steps():
+    for point in char.grid(2.734e-15, 2.7):
+        step = char.step_limit(point.fanout, 2.7)
+        assert not char.on_step(point.stop - point.ramp_end, step) and not char.on_step(point.stop, step)
+    assert [point.slew for point in char.grid(2.734e-15, 2.7)] == [point.slew for point in char.grid(2.734e-15)]
+
+
+def test_staged_cell_runs_whole_windows_at_its_own_step():
+    cell = inverter()
+    cell.drive, cell.early_rise = 2.7, False
+    points = char.grid(2.734e-15, cell.drive)[:2]
+    lines = char.arc_deck(cell, "A", {}, char.CORNERS["tt"], points).splitlines()
+    assert not any(line.startswith("stop when") for line in lines)
+    assert [line.split()[1] for line in lines if line.startswith("tran ")] == ["2001f", "2001f", "2001f", "2001f"]
+    stops, halts = char.stop_times(cell, "A", {}, points)
+    assert halts == {} and sorted(stops) == ["tlast_f_0", "tlast_f_1", "tlast_r_0", "tlast_r_1"]
+
+
+@pytest.mark.parametrize("drive", [0.4, 17, "2.7", None])
+def test_drive_outside_its_range_fails(monkeypatch, tmp_path, drive):
+    recipe = char.build.recipe("INV_X1")
+    monkeypatch.setattr(recipe, "DRIVE", drive, raising=False)
+    monkeypatch.setattr(char.build, "recipe", lambda name: recipe)
+    (tmp_path / "INV_X1.spice").write_text(".subckt INV_X1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match="DRIVE of"):
+        char.load_cell("INV_X1", tmp_path)
+
+
+@pytest.mark.parametrize("drive", [0.5, 16, 2.7])
+def test_drive_inside_its_range_is_read(monkeypatch, tmp_path, drive):
+    recipe = char.build.recipe("INV_X1")
+    monkeypatch.setattr(recipe, "DRIVE", drive, raising=False)
+    monkeypatch.setattr(recipe, "INNER_STAGES", True, raising=False)
+    monkeypatch.setattr(char.build, "recipe", lambda name: recipe)
+    (tmp_path / "INV_X1.spice").write_text(".subckt INV_X1 A Y VDD VSS\n.ends\n")
+    cell = char.load_cell("INV_X1", tmp_path)
+    assert (cell.drive, cell.early_rise) == (drive, False)
+
+
+def test_characterise_runs_each_cell_on_the_grid_of_its_drive(monkeypatch, tmp_path):
+    seen = []
+
+    def capture(tasks, jobs):
+        seen.extend(tasks)
+        raise RuntimeError("captured")
+
+    monkeypatch.setattr(char, "pool_map", capture)
+    # at this unit load the window of 0.4 ns and four loads on a drive of 5 ends at 2.001 ns, 1000 of its steps
+    strong = inverter()
+    strong.drive = 5.0
+    with pytest.raises(RuntimeError, match="captured"):
+        char.characterise([inverter(), strong], char.CORNERS["tt"], tmp_path, 3.162e-15, 1)
+    arcs = [task for task in seen if task.kind == "arc"]
+    assert [task.cell.drive for task in arcs] == [1.0, 5.0]
+    assert arcs[0].points == char.grid(3.162e-15)
+    assert arcs[1].points == char.grid(3.162e-15, 5.0) != arcs[0].points

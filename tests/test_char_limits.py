@@ -227,3 +227,17 @@ def test_early_rise_takes_off_the_load_charge_delivered_by_its_end():
     entry, = char.arc_result(task(), measured(yf_0=0.996 * VDD, tlast_f_0=HALT))
     assert entry["rise"]["energy"] == near(43.4e-15 * VDD - LOAD * 0.996 * VDD * VDD)
     assert entry["fall"]["energy"] == near(-2.0e-15 * VDD)
+
+
+def staged():
+    cell = inverter()
+    cell.early_rise = False
+    return cell
+
+
+def test_rising_output_of_a_staged_cell_may_not_end_early():
+    staged_task = char.Task("arc", staged(), CORNER, Path("run"), "A", {}, [POINT])
+    with pytest.raises(CharError, match="short of its window"):
+        char.arc_result(staged_task, measured(yf_0=0.999 * VDD, tlast_f_0=HALT))
+    entry, = char.arc_result(staged_task, measured())
+    assert entry["rise"]["window"] == near(1.5e-9)

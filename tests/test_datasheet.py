@@ -242,3 +242,30 @@ def test_area_one_digit_off_is_another_area():
     assert not datasheet.same_area("148.782", 41 * 0.48 * 7.56)
     assert not datasheet.same_area("148.78", 41 * 0.48 * 7.56)
     assert not datasheet.same_area("10.8865", 3 * 0.48 * 7.56)
+
+
+# input capacitance against the matched cell
+
+def match_corners(path):
+    return tuple(datasheet.Corner(**vars(liberty.read(path)), name=name) for name in ("tt", "ss"))
+
+
+def test_capacitance_section_sets_each_pin_beside_the_matched_cell():
+    lines = datasheet.capacitance_section("STAGED", SimpleNamespace(MATCHES="MATCH"),
+                                          match_corners(CASES / "liberty_match.lib"))
+    rows = [line.split() for line in lines if line.startswith(("A ", "B "))]
+    assert rows == [["A", "100.0", "105.0", "+5.0", "100.0", "105.0", "+5.0"],
+                    ["B", "100.0", "95.01", "-5.0", "100.0", "95.01", "-5.0"]]
+    assert not any(line.startswith("Outside") for line in lines)
+
+
+def test_capacitance_section_names_a_pin_past_the_limit(tmp_path):
+    path = tmp_path / "match.lib"
+    path.write_text((CASES / "liberty_match.lib").read_text().replace("capacitance : 104.99;",
+                                                                        "capacitance : 105.01;"))
+    lines = datasheet.capacitance_section("STAGED", SimpleNamespace(MATCHES="MATCH"), match_corners(path))
+    assert "Outside the limit at tt: A." in lines
+
+
+def test_capacitance_section_only_for_a_recipe_that_matches_a_cell():
+    assert datasheet.capacitance_section("STAGED", SimpleNamespace(), match_corners(CASES / "liberty_match.lib")) == []

@@ -49,6 +49,14 @@ WORST = [
     # where a falling output's window, ended early, missed the energy goal most
     ("AOI221_X1", "B", "tt", 0.1, 8, "fall", "energy"),
     ("AOI221_X1", "E", "tt", 0.4, 1, "fall", "energy"),
+    # the worst transitions of the staged cell, whose output is 2.7 INV_X1
+    ("AOI221_NAND_X1", "A", "tt", 0.025, 16, "rise", "transition"),
+    ("AOI221_NAND_X1", "A", "ss", 0.05, 8, "rise", "transition"),
+    ("AOI221_NAND_X1", "E", "tt", 1.6, 8, "rise", "transition"),
+    ("AOI221_NAND_X1", "E", "ss", 0.025, 16, "rise", "transition"),
+    # where its step limit from the load alone and an early end of its rising output missed most
+    ("AOI221_NAND_X1", "A", "tt", 0.025, 2, "rise", "transition"),
+    ("AOI221_NAND_X1", "A", "ss", 0.1, 1, "rise", "energy"),
 ]
 
 
@@ -114,8 +122,9 @@ def reference(folder, cell, pin, corner, output, slew, load, stop):
 def characterised(folder, cell, pin, corner, slew, fanout, unit):
     """The characteriser's one-point run of the arc, by output edge, with the point it ran."""
     side, _ = ARCS[(cell, pin)]
-    point = char.point(slew, fanout, unit)
-    task = char.Task("arc", char.load_cell(cell, EXTRACTED), char.CORNERS[corner], folder, pin, side, [point])
+    loaded = char.load_cell(cell, EXTRACTED)
+    point = char.point(slew, fanout, unit, loaded.drive)
+    task = char.Task("arc", loaded, char.CORNERS[corner], folder, pin, side, [point])
     return char.run_task(task)[0], point
 
 
@@ -189,8 +198,9 @@ def test_survey_of_every_grid_point(tmp_path, unit, cell, pin, corner):
     This survey chose the list WORST, and reads build/extracted as the tests marked built do.
     """
     side, _ = ARCS[(cell, pin)]
-    points = char.grid(unit)
-    task = char.Task("arc", char.load_cell(cell, EXTRACTED), char.CORNERS[corner], tmp_path / "own", pin, side, points)
+    loaded = char.load_cell(cell, EXTRACTED)
+    points = char.grid(unit, loaded.drive)
+    task = char.Task("arc", loaded, char.CORNERS[corner], tmp_path / "own", pin, side, points)
     table = char.run_task(task)
     vdd = CORNERS[corner][1]
     worst = {}

@@ -21,7 +21,7 @@ A check that cannot run fails. A missing tool, file or report section, an unpars
 
 ## Simulations
 
-Every ngspice run goes through hitox.spice: one thread a run, fixed seeds, limits by count and never by time. A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', and its last time point equals the stop time. A transient may end earlier only where its deck declares a stop condition and the span in which it must end, and the log shows that condition met. The characteriser declares one only for a rising output, after its ramp.
+Every ngspice run goes through hitox.spice: one thread a run, fixed seeds, limits by count and never by time. A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', and its last time point equals the stop time. A transient may end earlier only where its deck declares a stop condition and the span in which it must end, and the log shows that condition met. The characteriser declares one only for a rising output, after its ramp, and never for a cell whose recipe sets `INNER_STAGES`, whose inner stages settle after Y. A recipe whose output stage is stronger than INV_X1 sets `DRIVE`, in INV_X1, and its step limit shrinks with it; its arcs join the step test of tests/test_step_built.py.
 
 ## Faults
 
