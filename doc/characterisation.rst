@@ -503,7 +503,7 @@ AOI221_NAND_X1 drives Y from an inverter of 2.7 INV_X1 (doc/cells.rst), and its 
 
 A fourth variant with a floor of 1 ps instead of 2 ps brought the transitions at one load down to 0.03 to 0.09 but changed no worst figure, so the floor stays. The recipe therefore sets ``DRIVE = 2.7`` and ``INNER_STAGES = True``: the step limit is 3 ps a load over the drive, and every window runs whole. The other cells keep their rules and their Liberty figures.
 
-The survey of both arcs at both corners with these rules, on the sources of commit COMMIT, puts every grid point inside the goals:
+The survey of both arcs at both corners with these rules, on the sources of commit 4c3b97c, puts every grid point inside the goals:
 
 .. list-table:: AOI221_NAND_X1, worst share of each goal over the grid, both edges
    :header-rows: 1
