@@ -42,7 +42,7 @@ place_taps TAP $tap_spacing
 
 # placement
 # gpl raises a target density below the utilisation (GPL-0302), so the target follows it.
-# The margin keeps the density of 0.5 at the present utilisation of 0.25.
+# A margin over the utilisation, not a fixed target, holds as the block grows.
 set core [$block getCoreArea]
 set free [expr {double([$core dx]) * [$core dy]}]
 set movable 0.0

@@ -3,6 +3,53 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Runs with AOI221_NAND_X1
+------------------------
+
+Two clean clones were run beside the project's folder, so that sign-off found ../shared/lock. Commit 298a4e4 adds AOI221_NAND_X1 with its Liberty from the rules of the single-stage cells. Commit b7d1b7f (the code of 4c3b97c) characterises it with the step limit over its output's drive and whole windows (design-review row N1). Both ended with exit status 0 and SIGNOFF OPEN, with 13 groups passing and spec and goals open only on the rows of signoff/pending.
+
+===========================  ===============================================  ==========  ==========
+Step                         Command (a Makefile target)                      298a4e4     b7d1b7f
+===========================  ===============================================  ==========  ==========
+environment                  ``make .venv/ready``                             15 s        12 s
+unit tests                   ``make unit`` (757 and 782 tests)                78 s        53 s
+views                        ``make views``: GDS, CDL and LEF of 7 cells      10 s        8 s
+characterisation             ``make liberty``                                 709 s       812 s
+block                        ``make block``: OpenROAD and the stream          5 s         5 s
+tests of build/              ``make extracted-tests`` (41 and 47 tests)       62 s        79 s
+tie distance                 ``make ties``                                    1 s         1 s
+guarded-ring slice           ``make ring-slice``                              65 s        56 s
+datasheets                   ``make datasheets``: 7 pages and pictures        13 s        9 s
+mu                           ``make mu``                                      14 s        10 s
+study                        ``make study``: the derived point at both        13 s        8 s
+                             corners
+sign-off                     ``make signoff``                                 158 s       115 s
+sum of the steps                                                              1143 s      1168 s
+whole run                    ``bash .ci/run``                                 1156 s      1178 s
+===========================  ===============================================  ==========  ==========
+
+AOI221_NAND_X1 added about 370 s of characterisation to the run of 298a4e4 and about 460 s to the run of b7d1b7f, against the 328 to 355 s that the six cells took in the runs below. On cores 2 and 3 of the same machine, ``python -m hitox.char --jobs 2`` took 390 s for AOI221_NAND_X1 and INV_X1 at both corners with the first rules and 631 s with the step limit over the drive, on the same extracted cells, so the run of b7d1b7f took less than those figures predict, as this machine's runs have varied by up to 1.8 times. Sign-off took 158 s and 115 s, against 112 to 122 s for six cells. The tests of build/ grew by 17 s with the six points of AOI221_NAND_X1 in the step test.
+
+The estimate for the whole library scales the run of b7d1b7f:
+
+============================================  ========  ======================================================
+Step                                          Estimate  From
+============================================  ========  ======================================================
+environment, views, unit tests                1.5 min   this run's 73 s
+characterisation of the seven cells so far    13.5 min  this run's 812 s
+rest of AOI221_NAND_X1's characterisation     3 min     631 s on cores 2 and 3 against about 460 s in this run
+characterisation of AOI221_HARD_X1            4.5 min   1.56 times AOI221_X1's 167 s
+characterisation of TIEH and BUF_X2           1 min     BUF_X2 at a drive of 2, with smaller steps
+study's derived point                         0.5 min   this run's 8 s
+block, tests of build/, ties, datasheets, mu  2 min     this run's 104 s, with more cells
+guarded-ring slice                            0         retired with AOI221_HARD_X1 (56 s until then)
+sign-off checks                               3 min     this run's 115 s and 40 s for each further variant
+critical-charge and leakage benches           8 min     the plan
+sum                                           37 min
+============================================  ========  ======================================================
+
+The estimate stays below the 45 minutes at which the plan must change. The row for AOI221_NAND_X1 covers the rest of its measured cost beyond this run's share. On a machine as slow as the one of the earlier runs, whose characterisation of the same cells took 1.8 times as long, the steps other than the plan's 8 minutes would bring it to about 60 minutes, at the limit. The next lever is the one measured below, ngspice's ``reset`` before each edge, which takes about 30% of an arc's time.
+
 Runs with the load-only step limit
 ----------------------------------
 
