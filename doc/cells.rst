@@ -243,7 +243,7 @@ The NAND2 widths are those of one device each (two in series in n, two in parall
 
 The NAND3 input nearest its output takes ab_y, by the latest-input rule. Its driver, the NAND2 of A and B, has the greatest logical-effort delay of the three drivers (g·h + p = 3.48 τ against 3.30 τ for the larger NAND2 of C and D and 2.29 τ for the inverter of E), so ab_y arrives last and finds sum_n1 and sum_n2 already discharged. e_y arrives first and drives the device on VSS.
 
-The scales of the first stages were found on the extracted cell, because a gate-area estimate was far off. A NAND2 at s = 2.4 gave 8.5 fF a pin in a schematic run, where AOI221_X1's A, whose pull-up sits in a series chain, has 6.34 fF. The table gives the pin capacitance of the typical Liberty that ``make liberty`` wrote on the sources of commit 4c3b97c beside AOI221_X1's. The datasheet sets both corners side by side, and tests/test_aoi221_nand.py fails if a pin at tt lies outside 5%.
+The scales of the first stages were found on the extracted cell, because a gate-area estimate was far off. A NAND2 at s = 2.4 gave 8.5 fF a pin in a schematic run of the whole cell (a script that was not committed, on the sources of commit d24a57a with this recipe added), where AOI221_X1's A, whose pull-up sits in a series chain, has 6.34 fF. The table gives the pin capacitance of the typical Liberty that ``make liberty`` wrote on the sources of commit 4c3b97c beside AOI221_X1's. The datasheet sets both corners side by side, and tests/test_aoi221_nand.py fails if a pin at tt lies outside 5%.
 
 ===  ==============  ===================  ==========
 Pin  AOI221_X1 (fF)  AOI221_NAND_X1 (fF)  Difference
@@ -255,7 +255,7 @@ D    6.548           6.634                +1.3%
 E    5.435           5.473                +0.7%
 ===  ==============  ===================  ==========
 
-The wiring of each pin is part of its capacitance (1.2 to 1.5 fF in the extracted netlist). C and D use the NAND2 order C C D D, in which both pins join two neighbouring gates on the lowest track. In the order D C C D, D's pin had to pass above C's, which gave D 0.33 fF more wiring than C, and no single scale put both within 5% of AOI221_X1's C and D (C is the larger there).
+The wiring of each pin is part of its capacitance (1.2 to 1.5 fF in the extracted netlist). C and D use the NAND2 order C C D D, in which both pins join two neighbouring gates on the lowest track. In the order D C C D, D's pin had to pass above C's, which gave D 0.33 fF more wiring than C in the extracted netlist of that layout (an earlier draft of this recipe, not committed), and no single scale put both within 5% of AOI221_X1's C and D (C is the larger there).
 
 Column order
 ~~~~~~~~~~~~
