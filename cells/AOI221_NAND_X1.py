@@ -3,7 +3,7 @@ from functools import lru_cache
 
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          placed_columns, wiring)
+                          placed_columns, raised_n_low, under_strap, wiring)
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -143,13 +143,13 @@ def columns(frame):
     for name in PLACEMENT:
         stage = next(stage for stage in STAGES if stage.name == name)
         names = nets(stage)
+        devices = {transistor.name: device_name(stage, transistor)
+                   for pull in network.networks(stage.expression, MODE)[0] for transistor in pull}
         for column in arrangement(name):
             fingers = {}
             for kind in ("n", "p"):
                 device, left, right = getattr(column, kind)
-                transistor = next(t for t in network.networks(stage.expression, MODE)[0][kind == "p"]
-                                  if t.name == device)
-                fingers[kind] = (device_name(stage, transistor), names[left], names[right])
+                fingers[kind] = (devices[device], names[left], names[right])
             placed.append(euler.Column(names[column.gate], p=fingers["p"], n=fingers["n"]))
     return placed
 
@@ -190,8 +190,7 @@ CLIMBS = {"cd_y": ("L4", "T4", 41), "e_y": ("L3", "T3", 34)}
 def band_levels(frame, n_top):
     """Heights of the band's wiring levels, from the VSS rail up, and of its contact rows."""
     rule = frame.rule
-    vss_top = frame.rail_span(frame.rails["vss"][0]).high
-    spans = {"UNDER": (snap(vss_top + rule("m1_e")), snap(vss_top + rule("m1_e") + rule("m1_a")))}
+    spans = {"UNDER": under_strap(frame)}
     half = rule("cnt_a") / 2
     floor = n_top + half + rule("m1_c1") + rule("m1_b")
     for name in ("L1", "L2", "L3", "L4"):
@@ -247,8 +246,7 @@ def draw(frame):
     widths = {}
     for pull in networks(frame):
         widths.update(network.finger_widths(pull))
-    n_low = snap(frame.rail_span(frame.rails["vss"][0]).high + rule("m1_e") + rule("m1_a") + rule("m1_b")
-                 + rule("m1_c1") - rule("cnt_c"))
+    n_low = raised_n_low(frame)
     lows = {"n": n_low, "p": frame.p_activ.low}
     # Where a shared node joins a taller finger to a shorter one, the taller Activ above the shorter
     # keeps Gat.d from the neighbour's poly, so it stops short of the node's contacts there.

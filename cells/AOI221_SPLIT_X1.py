@@ -2,7 +2,7 @@ import functools
 
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          nearest_track, placed_columns, track_above, wiring)
+                          nearest_track, placed_columns, raised_n_low, track_above, under_strap, wiring)
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -69,10 +69,9 @@ def arrangement():
 def levels(frame, n_low, n_high):
     """Heights of the wiring levels and of the contact rows of both strips."""
     rule = frame.rule
-    vss_top = frame.rail_span(frame.rails["vss"][0]).high
     vdd_low = frame.vdd_rail.low
     half = rule("cnt_a") / 2
-    spans = {"UNDER": (snap(vss_top + rule("m1_e")), snap(vss_top + rule("m1_e") + rule("m1_a")))}
+    spans = {"UNDER": under_strap(frame)}
     n_row = contact_centres(n_low, n_high, frame)[-1]
     floor = n_row + half + rule("m1_c1") + rule("m1_b")
     spans["L1"] = (snap(floor), snap(floor + rule("m1_a")))
@@ -112,7 +111,7 @@ def draw(frame):
     widths = {kind: network.finger_widths(pull) for kind, pull in zip("np", networks(frame))}
     vss_top = frame.rail_span(frame.rails["vss"][0]).high
     vdd_low = frame.vdd_rail.low
-    n_low = snap(vss_top + rule("m1_e") + rule("m1_a") + rule("m1_b") + rule("m1_c1") - rule("cnt_c"))
+    n_low = raised_n_low(frame)
     n_high = snap(n_low + max(widths["n"].values()))
     spans, rows, short_top, output, via_half = levels(frame, n_low, n_high)
     p_low = frame.p_activ.low

@@ -1,6 +1,7 @@
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          nearest_track, nodes, placed_columns, strap, track_above)
+                          nearest_track, nodes, placed_columns, raised_n_low, strap, track_above,
+                          under_strap)
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -60,10 +61,9 @@ def draw(frame):
     widths = {kind: network.finger_widths(pull) for kind, pull in zip("np", networks(frame))}
     vss_top = frame.rail_span(frame.rails["vss"][0]).high
     vdd_low = frame.vdd_rail.low
-    # The n1 strap under the n strip runs more than 1 um beside the 0.44 um VSS rail, so it keeps
-    # M1.e from it, and the n strip is raised above the zone's floor to make room.
-    under = (vss_top + rule("m1_e"), vss_top + rule("m1_e") + rule("m1_a"))
-    n_low = snap(under[1] + rule("m1_b") + rule("m1_c1") - rule("cnt_c"))
+    # the n strip is raised above the zone's floor to make room for the n1 strap beneath it
+    under = under_strap(frame)
+    n_low = raised_n_low(frame)
     n_high = snap(n_low + max(widths["n"].values()))
     n_contact_top = contact_centres(n_low, n_high, frame)[-1] + rule("cnt_a") / 2
     joints = (snap(n_contact_top + rule("m1_c1") + rule("m1_b")),)

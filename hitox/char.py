@@ -145,7 +145,7 @@ def load_cell(name, netlists):
     if missing:
         raise CharError(f"{name}: extracted netlist lacks ports {sorted(missing)}")
     drive = getattr(module, "DRIVE", 1.0)
-    if not isinstance(drive, (int, float)) or not 0.5 <= drive <= 16:
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not 0.5 <= drive <= 16:
         raise CharError(f"{name}: DRIVE of {drive!r} INV_X1 is not a number from 0.5 to 16")
     # where an inner stage settles after Y, the rising output's window stays whole
     early_rise = not getattr(module, "INNER_STAGES", False)
@@ -427,9 +427,10 @@ def characterise(cells, corner, folder, unit, jobs, options=()):
         tasks.append(Task("leakage", cell, corner, Path(folder) / corner.name / cell.name / "leakage",
                           options=options))
         owners.append((cell.name, "leakage", None))
+        cell_points = grid(unit, cell.drive)
         for pin, side, sense in cell.arcs():
             run_folder = Path(folder) / corner.name / cell.name / f"{pin}_{state_name(side)}"
-            tasks.append(Task("arc", cell, corner, run_folder, pin, side, grid(unit, cell.drive), options))
+            tasks.append(Task("arc", cell, corner, run_folder, pin, side, cell_points, options))
             owners.append((cell.name, "arc", (pin, side, sense)))
     results = pool_map(tasks, jobs)
     measured = {cell.name: {"leakage": None, "arcs": []} for cell in cells}

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hitox import build, liberty, network, template
-from hitox.char import liberty_function
+from hitox.char import liberty_function, number
 from hitox.picture import render
 from hitox.rest import figure, section, table
 
@@ -171,8 +171,8 @@ def picture_reference(pictures, name):
 
 
 def same_area(written, area):
-    """Whether a Liberty area, written to six significant digits, is the LEF's area."""
-    return abs(float(written) - float(f"{area:.6g}")) <= 1e-9 * max(1.0, area)
+    """Whether a Liberty area, as the characteriser writes it, is the LEF's area."""
+    return abs(float(written) - float(number(area))) <= 1e-9 * max(1.0, area)
 
 
 def check_liberty(name, recipe, area, corners):

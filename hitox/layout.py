@@ -151,6 +151,18 @@ def diffusion_contacts(drawing, x, low, high, reach=None):
     return drawing.rect("Metal1", x - half, y0, x + half, y1)
 
 
+def under_strap(frame):
+    """Span of the Metal1 strap beneath the n strip, M1.e above the VSS rail, which runs beside the
+    0.44 um rail for more than 1 um."""
+    vss_top = frame.rail_span(frame.rails["vss"][0]).high
+    return snap(vss_top + frame.rule("m1_e")), snap(vss_top + frame.rule("m1_e") + frame.rule("m1_a"))
+
+
+def raised_n_low(frame):
+    """Lower edge of an n strip raised to make room for the strap beneath it."""
+    return snap(under_strap(frame)[1] + frame.rule("m1_b") + frame.rule("m1_c1") - frame.rule("cnt_c"))
+
+
 def drain_limit(frame):
     """Highest Activ edge that a pull-up drain contact column may use below the VDD rail."""
     return snap(frame.vdd_rail.low - frame.rule("m1_b") - frame.rule("m1_c1") + frame.rule("cnt_c"))

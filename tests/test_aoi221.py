@@ -6,7 +6,7 @@ import pytest
 
 from hitox import access, build, euler, network, template
 from hitox.layers import layer
-from hitox.layout import needed_width
+from hitox.layout import needed_width, raised_n_low, under_strap
 
 ROOT = Path(__file__).resolve().parent.parent
 EXPRESSION = "A*B + C*D + E"
@@ -130,3 +130,9 @@ def test_every_signal_pin_has_an_access_point(frame):
     pins = access.pin_rectangles((ROOT / "lef" / "AOI221_X1.lef").read_text())["AOI221_X1"]
     for name in SIGNALS:
         assert access.access_points(pins[name], frame), name
+
+
+def test_strap_beneath_the_raised_n_strip(frame):
+    # M1.e from the VSS rail's top at 0.22, then M1.b and the contact's M1.c1 less its Cnt.c to the strip
+    assert under_strap(frame) == (0.44, 0.60)
+    assert raised_n_low(frame) == 0.76

@@ -287,7 +287,7 @@ def test_staged_cell_runs_whole_windows_at_its_own_step():
     assert halts == {} and sorted(stops) == ["tlast_f_0", "tlast_f_1", "tlast_r_0", "tlast_r_1"]
 
 
-@pytest.mark.parametrize("drive", [0.4, 17, "2.7", None])
+@pytest.mark.parametrize("drive", [0.4, 17, "2.7", None, True])
 def test_drive_outside_its_range_fails(monkeypatch, tmp_path, drive):
     recipe = char.build.recipe("INV_X1")
     monkeypatch.setattr(recipe, "DRIVE", drive, raising=False)
