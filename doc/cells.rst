@@ -239,7 +239,7 @@ sum    NAND3     n 1.65 (3 of 0.55), p 1.875 (3 of 0.625)  1.832  1.452  1.018  
 out    inverter  n 0.81 (2 of 0.405), p 2.78 (2 of 1.39)   2.707  1      1.478  1.478
 =====  ========  ========================================  =====  =====  =====  =====
 
-The NAND2 widths are those of one device each (two in series in n, two in parallel in p), and the NAND3 widths those of each of its three inputs. h is the stage's load over its input capacitance in units of INV_X1's input, so the cd and e rows give the efforts of the side branches into the NAND3. Logical effort predicts the delay from A as D = 3·1.478 + P = 10.43 τ, with P = 2 + 3 + 1. With τ = 32.4 ps from the mu bench's fan-out-of-four delay (161.8 ps = 5 τ), that is 338 ps, against 192.7 ps (rise) and 230.1 ps (fall) in the typical Liberty at 0.1 ns and four loads. The prediction is a comparison and sets no limit.
+The NAND2 widths are those of one device each (two in series in n, two in parallel in p), and the NAND3 widths those of each of its three inputs. h is the stage's load over its input capacitance in units of INV_X1's input, so the cd and e rows give the efforts of the side branches into the NAND3. Logical effort predicts the delay from A as D = 3·1.478 + P = 10.43 τ, with P = 2 + 3 + 1. With τ = 32.4 ps from the mu bench's fan-out-of-four delay (161.8 ps = 5 τ), that is 338 ps, against 192.7 ps (rise) and 230.1 ps (fall) in the typical Liberty of commit 4c3b97c at 0.1 ns and four loads. The prediction is a comparison and sets no limit.
 
 The NAND3 input nearest its output takes ab_y, by the latest-input rule. Its driver, the NAND2 of A and B, has the greatest logical-effort delay of the three drivers (g·h + p = 3.48 τ against 3.30 τ for the larger NAND2 of C and D and 2.29 τ for the inverter of E), so ab_y arrives last and finds sum_n1 and sum_n2 already discharged. e_y arrives first and drives the device on VSS.
 
@@ -255,7 +255,7 @@ D    6.548           6.634                +1.3%
 E    5.435           5.473                +0.7%
 ===  ==============  ===================  ==========
 
-The wiring of each pin is part of its capacitance (1.2 to 1.5 fF in the extracted netlist). C and D use the NAND2 order C C D D, in which both pins join two neighbouring gates on the lowest track. In the order D C C D, D's pin had to pass above C's, which gave D 0.33 fF more wiring than C in the extracted netlist of that layout (an earlier draft of this recipe, not committed), and no single scale put both within 5% of AOI221_X1's C and D (C is the larger there).
+The wiring of each pin is part of its capacitance (1.25 to 1.76 fF in the netlist that ``signoff extract`` wrote on the sources of commit 4c3b97c). C and D use the NAND2 order C C D D, in which both pins join two neighbouring gates on the lowest track. In the order D C C D, D's pin had to pass above C's, which gave D 0.33 fF more wiring than C in the extracted netlist of that layout (an earlier draft of this recipe, not committed), and no single scale put both within 5% of AOI221_X1's C and D (C is the larger there).
 
 Column order
 ~~~~~~~~~~~~

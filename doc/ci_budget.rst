@@ -30,6 +30,8 @@ whole run                    ``bash .ci/run``                                 11
 
 A third clone, of commit 5d1bd32 (manuals only since b7d1b7f, and a comment in block/flow.tcl), ended with exit status 0 and SIGNOFF OPEN with the same 13 groups passing, in 1030 s, with 661 s of characterisation, 46 s of unit tests, 71 s of tests of build/ and 139 s of sign-off.
 
+A fourth clone, of commit 2317ab1 (the strap beneath the n strip from one helper, with every drawn cell unchanged), ended the same way in 939 s, with 624 s of characterisation, 54 s of unit tests (784 tests), 56 s of tests of build/ and 105 s of sign-off.
+
 AOI221_NAND_X1 added about 370 s of characterisation to the run of 298a4e4 and about 460 s to the run of b7d1b7f, against the 328 to 355 s that the six cells took in the runs below. On cores 2 and 3 of the same machine, ``python -m hitox.char --jobs 2`` took 390 s for AOI221_NAND_X1 and INV_X1 at both corners with the first rules and 631 s with the step limit over the drive, on the same extracted cells, so the run of b7d1b7f took less than those figures predict, as this machine's runs have varied by up to 1.8 times. Sign-off took 158 s and 115 s, against 112 to 122 s for six cells. The tests of build/ grew by 17 s with the six points of AOI221_NAND_X1 in the step test.
 
 The estimate for the whole library scales the run of b7d1b7f:
