@@ -3,7 +3,7 @@ UV_VERSION := 0.13.15
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := INV_X1 TAP TIEL FILL1 AOI221_X1 AOI221_SPLIT_X1 AOI221_NAND_X1
+CELLS := INV_X1 TAP TIEL FILL1 AOI221_X1 AOI221_SPLIT_X1 AOI221_NAND_X1 AOI221_HARD_X1
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,7 @@ timed = @mkdir -p build/times; start=$$(date +%s); $(2); status=$$?; \
 	echo "$$(( $$(date +%s) - start ))" > build/times/$(1); \
 	echo "step $(1): $$(cat build/times/$(1)) s on $(JOBS) cores"; exit $$status
 
-.PHONY: all test unit views liberty extracted-tests datasheets block ties update-views mu ring-slice study signoff pending clean
+.PHONY: all test unit views liberty extracted-tests datasheets block ties update-views mu study signoff pending clean
 
 all: signoff
 
@@ -86,10 +86,6 @@ update-views: views mu liberty study
 	mkdir -p doc/datasheets
 	cp $(CELLS:%=build/datasheets/%.rst) doc/datasheets/
 
-ring-slice: $(VENV)/ready
-	$(PY) tech/ring_slice.py build/gds/RING_SLICE.gds
-	$(call timed,ring_slice,$(PY) -m hitox.kitdrc build/gds/RING_SLICE.gds --run-dir build/drc/ring_slice --parts $(JOBS))
-
 signoff: views mu liberty block study
 	$(call timed,signoff,signoff run signoff/hitox33.toml)
 
@@ -97,7 +93,7 @@ pending:
 	@echo "signoff/pending, every item not met yet:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: unit extracted-tests ties ring-slice datasheets signoff pending
+test: unit extracted-tests ties datasheets signoff pending
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ read_verilog block/$design.v
 link_design $design
 
 # floorplan: three double rows
-initialize_floorplan -die_area {0 0 40.32 34.02} -core_area {4.8 3.78 35.52 30.24} \
+initialize_floorplan -die_area {0 0 48.0 34.02} -core_area {4.8 3.78 43.2 30.24} \
   -site CoreSite -additional_sites hitox33_site
 source block/make_tracks.tcl
 place_pins -hor_layers Metal3 -ver_layers Metal2

@@ -9,7 +9,8 @@ module hitox33_demo (
   output spare_high,
   output vote_n,
   output vote_cross_n,
-  output vote_staged_n
+  output vote_staged_n,
+  output vote_hard_n
 );
   wire enable_copy_n;
   wire tie_low;
@@ -35,6 +36,10 @@ module hitox33_demo (
   // vote of a third pairing, from the cell built in stages
   AOI221_NAND_X1 u_vote_staged (.A(select[0]), .B(select[3]), .C(select[1]), .D(select[2]), .E(enable),
                                 .Y(vote_staged_n));
+
+  // vote of a fourth pairing, from the guarded cell
+  AOI221_HARD_X1 u_vote_hard (.A(select[1]), .B(select[2]), .C(select[0]), .D(select[3]), .E(enable),
+                              .Y(vote_hard_n));
 
   // spare levels from tie cells
   TIEL u_tie (.Y(tie_low));

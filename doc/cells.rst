@@ -326,3 +326,186 @@ Y     2, on the track at 2.52
 ====  ================================
 
 tests/test_aoi221_nand.py compares the devices with the stages' networks and the chapter's rule, the scales with a hand calculation of logical effort, the NAND3's order with the latest-input rule and each stage's order with the tool's first rank, and checks the width in sites, the four Activ islands of each strip, the two Metal2 runs and their LEF obstructions, the access points and the pin capacitance against AOI221_X1.
+
+AOI221_HARD_X1
+--------------
+
+AOI221_HARD_X1 draws the circuit of AOI221_X1 for upset tolerance (cells/AOI221_HARD_X1.py). The networks, the sizes, the chapter's mode and the input order are those of AOI221_X1, and the CDL differs from cdl/AOI221_X1.cdl only in the subcircuit's name. The nMOS devices lie inside a closed ptap ring and the pMOS devices inside a closed ntap ring, every gate is a straight poly bar inside one ring, and drains of different nets stand farther apart than in the plain cell. The area, the pin capacitance and the router tracks that this costs are results of the study.
+
+======  ==========  ===================  =====  ==========
+Device  Input       Between              Width  Fingers
+======  ==========  ===================  =====  ==========
+MNA     A           Y and n1             0.60   2 of 0.30
+MNB     B           n1 and VSS           0.60   2 of 0.30
+MNC     C           Y and n2             0.60   2 of 0.30
+MND     D           n2 and VSS           0.60   2 of 0.30
+MNE     E           Y and VSS            0.30   1 of 0.30
+MPA     A           VDD and p1           3.08   4 of 0.77
+MPB     B           VDD and p1           3.08   4 of 0.77
+MPC     C           p1 and p2            3.08   4 of 0.77
+MPD     D           p1 and p2            3.08   4 of 0.77
+MPE     E           p2 and Y             3.08   4 of 0.77
+======  ==========  ===================  =====  ==========
+
+Inside the rings the n channel may span y = 0.58 to 0.89 and the p channel 3.31 to 4.26 (doc/template.rst), so a pull-down finger is 0.30 and a pull-up of 3.08 needs four fingers of 0.77, because three of 1.03 would pass the 0.95 of the zone.
+
+Column order
+~~~~~~~~~~~~
+
+The recipe takes its order from ``hitox.euler.first`` with its own folding, the same as ``python -m hitox.euler "A*B + C*D + E" --mode chapter --fold 4 --fingers n:A=2 --fingers n:B=2 --fingers n:C=2 --fingers n:D=2 --fingers n:E=1 --first``. The listing of every order does not end in useful time at this folding (doc/ordering.rst). The first order is A A A A B B B B C C C D D C E E D D E E, with one break and five contacts on Y, and the strips are:
+
+.. code-block:: text
+
+   p   VDD A p1 A VDD A p1 A VDD B p1 B VDD B p1 B VDD ][ p2 C p1 C p2 C p1 D p2 D p1 C p2 E Y E p2 D p1 D p2 E Y E p2
+   n           .    .   n1 A Y A n1 B VSS B n1  .   .   .   .   Y C n2 D VSS D n2 C Y E VSS   .   .   .   .
+
+Each column has a p bar, and the nine columns with a pull-down finger have an n bar at the same x. The p strip breaks once, between the B and C groups, and the n strip has two islands. The recipe stops with an error if the tool ranks another order first or gives other strips, because the wiring is drawn for these.
+
+Rings
+~~~~~
+
+Both rings span the cell, their sides 0.30 wide and contacted, with their outer edges 0.62 from the cell's sides so that the ntap keeps NW.e1 inside the well of a cell standing alone. Outside the n+ ring, pSD covers the band only at the cell's sides (0 to 0.59), where a neighbour's P+ Activ 0.155 from its side needs it, as in doc/template.rst.
+
+============  ======================================  ===============================================
+Ring          Segments                                Contacts
+============  ======================================  ===============================================
+p+ (ptap)     lower: the ptap under the VSS rail;     the rail's ptap on site centres, and a column on
+              upper: 0.15 at y = 1.33 to 1.48, its    each side joined to the VSS rail
+              pSD widened upward to 1.61 (pSD.a)
+n+ (ntap)     0.15 at y = 2.72 to 2.87 and 4.69 to    a column on each side joined to the VDD rail, and
+              4.84, pSD cut 0.03 round the ring       two ties on the upper segment (below)
+============  ======================================  ===============================================
+
+The kit's LU.d allows at most 6 um of ntap Activ beyond a contact. With contacts on its sides only, the middle of the upper segment lay 9 um from one, and sign-off's drc flagged it. A 0.15 segment cannot hold a contact, so the upper segment is widened downward to 0.30 at two ties, above the VDD source at x = 6.19 and above the Y drain at x = 14.20, where no drain reaches above the channel. Each tie has one contact and Metal1 down to the VDD rail. Sign-off's drc flagged the upper segment only. The lower segment could not widen anyway, because the pull-up gate contacts and the Y drains lie Cnt.e (0.14) and Act.b (0.21) above it.
+
+Gates and drains
+~~~~~~~~~~~~~~~~
+
+======================  ==============  ===============================================================
+Item                    y               Placement
+======================  ==============  ===============================================================
+n channel               0.58 to 0.88    one 0.30 finger a column
+n gate contact          1.02 to 1.18    between the channel and the ring, Cnt.e to each
+n bar                   0.40 to 1.25    0.45 wide, Gat.c below the channel
+n drain contact         0.65 to 0.81    on the shared node, 0.415 or more from each bar
+p gate contact          3.01 to 3.17    between the ring and the channel, Cnt.e to each
+p bar                   2.94 to 4.26    0.40 wide, Gat.d from the ring, Gat.c above the channel
+p channel               3.31 to 4.08    0.77 fingers under the VDD rail
+VDD source              3.49 to 3.99    two contacts in the channel, Metal1 into the rail
+Y drain                 3.15 to 3.31    below the channel in Activ beside the bars (3.08 up)
+p1 and p2 drains        4.23 to 4.39    above the channel past the bars' ends, in Activ up to 4.46,
+                                        Metal1 M1.b above the rail
+======================  ==============  ===============================================================
+
+A drain contact beside two bars needs the bar's half width, Gat.d (0.07), Cnt.c (0.07) and Cnt.a on each side, so shared drain columns stand at 0.84, the pitch of design-review row R3.5, where a source under the rail stands at 0.78. The Y drains lie below the channel because Y must reach the n strip. The p1 and p2 drains lie above it, because they join only each other and the upper zone has room for their wires.
+
+Width
+~~~~~
+
+The cell is 41 sites (19.68) wide. The table sums the least width that the rules allow for this order.
+
+=========================================  ========================================  =====  =====  ======
+Stretch                                    Rules                                     Each   Count  Sum
+=========================================  ========================================  =====  =====  ======
+cell side to the n+ ring                   NW.e1                                     0.620  2      1.240
+ring side                                  contacted ntap                            0.300  2      0.600
+ring to P+ Activ                           pSD.d1 + pSD.c                            0.210  2      0.420
+P+ Activ end to the first gate (VDD)       Cnt.c + Cnt.a + Cnt.f + Gat.a4/2          0.540  1      0.540
+last gate to the P+ Activ end (p2 drain)   Gat.a4/2 + Gat.d + Cnt.c + Cnt.a + Cnt.c  0.570  1      0.570
+gate to gate over a shared drain           Gat.a4 + 2 (Gat.d + Cnt.c) + Cnt.a       0.840  15     12.600
+gate to gate over a VDD source             Gat.a4 + 2 Cnt.f + Cnt.a                  0.780  2      1.560
+gate to gate over a VDD source and n1      Gat.a3 + 2 Cnt.f + Cnt.a                  0.830  1      0.830
+gate to gate across the break              0.540 + Act.b + 0.570                     1.320  1      1.320
+least width                                                                                        19.680
+=========================================  ========================================  =====  =====  ======
+
+The least width is exactly 41 sites, and the drawn columns take it. AOI221_X1 is 20 sites, with a least width of 9.245. Of the 10.435 more, the fold of four costs 7.48, because the guarded p zone holds 0.95 where the plain one holds 2.12, so the row has 20 columns instead of 10. The rings and their clearances cost 2.055 more at the cell's sides than the plain cell's Act.b/2 and contact extensions. The drain pitch of design-review row R3.5 costs 0.06 at each of the 15 shared drains, 0.90 in all.
+
+Wiring
+~~~~~~
+
+The gate bars of one input inside one ring are joined on Metal1 at their contacts where no Y drain lies between them. Metal1 alone cannot join the n bars with the p bars or n1's nodes past the A gates (design-review row R3.1), so the gate joins and the nets that cross them run on Metal2, with a Via1 on each Metal1 level that they join. The band between the rings and the zone above the n+ ring hold these Metal1 levels.
+
+======  ==============  ===================================================================
+Level   y               Nets
+======  ==============  ===================================================================
+NG      1.02 to 1.18    pull-down gate rows: A (two bars over the Y drain), B and D (over
+                        VSS), and C, C and E alone
+L1      1.575 to 1.785  n1 and n2, from their drains
+L2      1.995 to 2.205  Y from its right n drains to its Metal2 at x = 10.00, and pin E
+                        from E's four pull-up groups
+L3      2.415 to 2.625  pins A and B, on their Metal2 between the gate rows
+PG      3.01 to 3.17    pull-up gate rows: A and B (four bars each), C (three), D (two), C,
+                        E, E, D (two), E and E
+U1      4.965 to 5.175  p2 from its seven drains
+U2      5.355 to 5.565  p1 from its eight drains, the four right of the break over Metal2
+U3      5.775 to 5.985  pin Y, joining its four Metal2 climbs
+U4      6.195 to 6.405  pin C
+U5      6.615 to 6.825  pin D
+======  ==============  ===================================================================
+
+Pins A to E and Y lie on Metal1 tracks. U1 is off the track grid, 0.195 above the ties' Metal1.
+
+=======  ====================  ===============  ============================================
+Metal2   x                     y                Joins
+=======  ====================  ===============  ============================================
+A        4.13                  0.955 to 3.235   A's gate rows and pin
+Y        3.71                  0.585 to 6.025   the Y drain between the A bars to pin Y
+B        5.38                  0.955 to 3.235   B's gate rows and pin
+Y        10.00                 1.955 to 6.025   Y of the n strip's second island to pin Y
+C        10.42, 12.94          0.955 to 6.445   C's gate rows to pin C
+D        11.68                 0.955 to 6.865   D's left gate rows to pin D
+D        15.46                 2.945 to 6.865   D's right pull-up row to pin D
+E        13.78                 0.955 to 3.235   E's pull-down bar, its first pull-up bar and pin E
+Y        14.20, 17.56          3.085 to 6.025   the pull-up Y drains to pin Y
+p1       9.16, 10.84, 12.52,   4.165 to 5.605   p1 drains right of the break, over p2, to U2
+         15.88
+=======  ====================  ===============  ============================================
+
+The LEF declares this Metal2 and its Via1 as obstructions (``OBSTRUCTIONS`` in the recipe). Fifteen runs at 0.42 or more apart lie near 20 of the cell's 41 Metal2 tracks: 3.60, 4.08, 5.04, 5.52, 8.88, 9.36, 9.84, 10.32, 10.80, 11.28, 11.76, 12.24, 12.72, 13.20, 13.68, 14.16, 15.12, 15.60, 16.08 and 17.52. A wire of 0.20 on any of them would stand closer than M2.b (0.21) to a run, so the router cannot cross the cell on those tracks. No run spans the cell's height, and the other 21 tracks stay free. Because the cell's least width fills its 41 sites, the columns cannot be shifted to put more runs on tracks.
+
+Every signal pin holds Via1 access points on the track grid clear of the Metal2 (hitox.access on lef/AOI221_HARD_X1.lef):
+
+====  ================================
+Pin   Access points
+====  ================================
+A     4, on the track at 2.52
+B     3, on the track at 2.52
+C     1, at (12.24, 6.30)
+D     4, on the track at 6.72
+E     7, on the track at 2.10
+Y     13, on the track at 5.88
+====  ================================
+
+Drain spacing
+~~~~~~~~~~~~~
+
+``python -m hitox.spacing`` reads a cell's GDS, joins its diffusion to the nets through Cont, Metal1, Via1 and Metal2, and gives the least distance between drain diffusions of different nets, leaving out supplies and pairs that face each other across one channel, which it gives apart.
+
+================  =============  =============================================  =======================================
+Cell              Least          Pair, and the rules that set it                Across one channel
+================  =============  =============================================  =======================================
+AOI221_X1         0.21           n1 and Y across the n strip's break (Act.b)    0.40 (Gat.a4)
+AOI221_HARD_X1    0.95           p1 and p2 either side of the p strip's break:  0.40 (Gat.a4)
+                                 Gat.a4, the VDD source's Cnt.f + Cnt.a +
+                                 Cnt.c, and Act.b
+================  =============  =============================================  =======================================
+
+In AOI221_HARD_X1 the break has a VDD source on one side, so no two drains face each other across it, and the n and p drains stand 2.20 or more apart across both rings (from the n channel's top at 0.88 to the Y drains at 3.08). tests/test_spacing.py reads both figures from the built GDS and compares them with these rule sums.
+
+Timing and loads against AOI221_X1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from the committed Liberty, characterised from each cell's extracted netlist, and the datasheets set them out in full (doc/datasheets). Delays are the default arcs at tt, at 0.1 ns and four INV_X1 loads, in ps.
+
+=====  ==========================  ==========================  =================  =================
+Pin    AOI221_X1 rise / fall       AOI221_HARD_X1 rise / fall  Rise difference    Fall difference
+=====  ==========================  ==========================  =================  =================
+A      176.8 / 270.2               217.1 / 336.7               +23%               +25%
+B      185.3 / 278.0               224.4 / 341.9               +21%               +23%
+C      167.5 / 220.2               226.5 / 307.5               +35%               +40%
+D      173.4 / 223.6               220.7 / 297.0               +27%               +33%
+E      131.3 / 205.0               165.6 / 271.9               +26%               +33%
+=====  ==========================  ==========================  =================  =================
+
+The pin capacitance at tt rises by 13% (B) to 74% (C), because each input now carries its gate bars' contacts, rows and Metal2 as well as its gates. C carries the most, two Metal2 runs from the pull-down bars past the VDD rail and the longest pin wire. The same wiring loads Y and the inner nodes, which lengthens every delay. The cell's leakage is 1.303 pW at tt and 213.6 pW at ss, against 1.083 and 196.0 pW for AOI221_X1. In the datasheet's check of the latest-input rule, A falls faster than B, as the rule predicts, and C, the input nearest Y, falls 10.5 ps slower than D, where AOI221_X1 has C 3.4 ps faster. C's pin carries 2.57 fF more than D's. Why the order flips was not measured apart.

@@ -62,7 +62,7 @@ For each cell and corner, one ngspice process computes every input vector's oper
 
 Inner nodes of a series stack keep the charge of an earlier edge for a long time. A pull-up node that only pMOS devices pull low stalls near their threshold and then decays over microseconds, so an edge measured shortly after another one starts from a state that slow-control inputs, which sit still for seconds, never leave. Starting from the operating point gives the settled state that the tables must hold.
 
-Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns, and the output must be within 2% of its rail at the end. A rising output's transient ends earlier, at the first time point after the ramp at which the output lies within 0.5% of VDD (ngspice's ``stop when``), and its energy then takes off the load's charge as delivered by that time. A falling output runs its whole window, because the inner nodes of its stack go on drawing supply charge after it arrives (section Step control and windows). So does every output of a cell whose recipe sets ``INNER_STAGES``, because its inner stages go on charging their nodes after Y has arrived. The step limit of each transient is 3 ps a unit load for each INV_X1 of the output's drive (``DRIVE`` in the recipe, 1 unless set), in whole picoseconds from 2 to 20 ps, plus 1 fs, with ``.options trtol=1 chgtol=1e-18``. The ramp needs no term of its own, because ngspice breaks at its corners. A pool of worker processes, one a core that the process may use (``--jobs``), runs the processes, and every ngspice run has one thread.
+Each edge's window is the ramp plus 5 times 25 kOhm times the load, at least 1 ns or the recipe's ``SETTLE`` (1 to 10 ns), and the output must be within 2% of its rail at the end. A rising output's transient ends earlier, at the first time point after the ramp at which the output lies within 0.5% of VDD (ngspice's ``stop when``), and its energy then takes off the load's charge as delivered by that time. A falling output runs its whole window, because the inner nodes of its stack go on drawing supply charge after it arrives (section Step control and windows). So does every output of a cell whose recipe sets ``INNER_STAGES``, because its inner stages go on charging their nodes after Y has arrived. The step limit of each transient is 3 ps a unit load for each INV_X1 of the output's drive (``DRIVE`` in the recipe, 1 unless set), in whole picoseconds from 2 to 20 ps, plus 1 fs, with ``.options trtol=1 chgtol=1e-18``. The ramp needs no term of its own, because ngspice breaks at its corners. A pool of worker processes, one a core that the process may use (``--jobs``), runs the processes, and every ngspice run has one thread.
 
 A run counts only if ngspice exits with status 0, its log holds no error and no 'Timestep too small', every measurement succeeds, and each transient's last time point equals its stop time. A rising output's transient may instead end after its ramp and before its stop time, but only where the log shows its stop condition met and the output lies within 0.5% of VDD, and the number of transients that end early must equal the number of stop conditions met. Anything else stops the characteriser with the run folder named. Every delay and slew must be positive. The leakage run also checks that the output in every vector is the value the cell's function gives, within 2% of VDD.
 
@@ -535,3 +535,8 @@ The survey of both arcs at both corners with these rules, on the sources of comm
      - 0.04 (0.1 ns, 8 loads, fall)
 
 CI runs the four worst transitions again in test_worst_point_meets_the_accuracy_goal, with the two points where the first rules missed most, so that a lost ``DRIVE`` or ``INNER_STAGES`` fails it. The smaller steps and whole windows cost time: the characteriser took 390 s for AOI221_NAND_X1 and INV_X1 at both corners on two cores with the first rules and 631 s with these (``python -m hitox.char --jobs 2`` on cores 2 and 3, on the same extracted cells).
+
+Guarded cell
+~~~~~~~~~~~~
+
+AOI221_HARD_X1 failed the settled check at ss with the 1 ns least window. Its A arc with B high, at 0.025 ns and two loads, left Y at 0.064 V (2.1% of VDD) when its falling window ended. After Y falls, p1 and p2 go on sharing their charge with it through the pull-ups that are on, and in this cell their diffusion and wiring hold more than in AOI221_X1. An own run of the same deck at one load, continued to 4 ns, read 41, 13.8, 7.4 and 3.3 mV at 1.045, 1.5, 2 and 3 ns. The recipe therefore sets ``SETTLE = 2e-9``, which lengthens the windows at one, two and four loads and leaves those at eight and sixteen loads, which are longer already. tests/test_char.py checks the range of ``SETTLE`` (0.99 and 10.01 ns, a string, None and a boolean fail), the grid's windows with it, and that each cell is run on the windows of its own ``SETTLE``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when the guarded-ring slice was run through the kit's DRC deck, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.2, R3.3 and R3.4 from a third review of the plan, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, and row N1 from the survey of AOI221_NAND_X1's arcs against such transients.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when a guarded-ring slice was run through the kit's DRC deck before AOI221_HARD_X1 was drawn, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.1 to R3.5 from a third review of the plan, row H1 from sign-off's drc of the drawn AOI221_HARD_X1, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, and row N1 from the survey of AOI221_NAND_X1's arcs against such transients.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ This table follows every fault that was found in the plan before or while it was
    * - 3
      - With the NWell band at 3.78 ± 2.05 um no legal nMOS fits inside the guard rings of AOI221_HARD_X1, and straight poly from n to p crosses the ring segments.
      - high
-     - Frame sized from the hardest cell, with separate poly bars inside each ring joined in Metal1. The band is now 3.78 ± 1.68 um (row R2.1).
-     - tests/test_template.py (test_first_plan_well_leaves_no_ringed_nmos and the ring budget cases) and ``make ring-slice``, whose slice with one guarded finger of each kind has no violation in the kit's deck.
+     - Frame sized from the hardest cell, with separate poly bars inside each ring, joined on Metal2 (row R3.1). The band is now 3.78 ± 1.68 um (row R2.1).
+     - tests/test_template.py (test_first_plan_well_leaves_no_ringed_nmos and the ring budget cases), sign-off's drc and lvs of the drawn AOI221_HARD_X1, and tests/test_aoi221_hard.py (each ring closed round its devices, every gate a straight bar inside one ring, fingers of 0.30 and 0.77 inside their zones).
    * - 4
      - Halving E for AOI221_SPLIT_X1 gives nMOS halves below the 0.30 um model range, where ngspice gives no warning.
      - medium
@@ -51,22 +51,37 @@ This table follows every fault that was found in the plan before or while it was
      - Node spacing as the least distance between drain diffusions of different nets always equals the gate length, so it cannot show the hardened layout.
      - medium
      - Spacing is measured across field oxide or a break, and pairs facing each other across one channel are listed apart.
-     - Not built yet. Comes with the study (plan:study:node_spacing, plan:review:spacing_across_gate).
+     - hitox.spacing and tests/test_spacing.py (a pair across one gate is left out and listed apart, one off the channel is counted, the least of two pairs in both orders, missing, garbled and unlabelled layouts fail), and its figures from the built GDS: 0.21 for AOI221_X1 and 0.95 for AOI221_HARD_X1 (doc/cells.rst). The study's table of every variant is not built yet (plan:study:node_spacing).
    * - R2.1
      - With the band at 3.78 ± 1.55 um, the lowest drain contact of a pull-up inside the n+ ring has its Metal1 0.07 um below the VDD rail, where M1.b needs 0.18, and a Metal1-only cell has no other way out. The budget test passed, because it only asked whether a 0.30 um finger fits.
      - high
      - The ring inequality now includes the drain contact's Metal1 clearance from the VDD rail and the gate contacts' clearance from each ring (Cnt.e). They hold together only for a half height of 1.66 to 1.69 um, and 1.68 was taken (doc/template.rst).
-     - tests/test_template.py (half height 1.65 fails and 1.66 passes on the rail clearance, 1.69 passes and 1.70 fails on the guarded n zone, 1.55 fails), the sign-off fault first_plan_well, which plants 1.55 in a copy and must be caught by the budget test, and ``make ring-slice``. The slice drawn at 1.55 fails the kit's deck on M1.b and pSD.i1.
+     - tests/test_template.py (half height 1.65 fails and 1.66 passes on the rail clearance, 1.69 passes and 1.70 fails on the guarded n zone, 1.55 fails), the sign-off fault first_plan_well, which plants 1.55 in a copy and must be caught by the budget test, and sign-off's drc of the drawn AOI221_HARD_X1, whose Y drain contacts below the channel keep their Metal1 0.185 below the VDD rail. Before the cell was drawn, a guarded slice drawn at 1.55 failed the kit's deck on M1.b and pSD.i1.
    * - S1
      - A pSD strip outside the n+ ring along a 0.15 um segment stands 0.21 um from the pSD inside the ring, less than pSD.b (0.31 um).
      - medium
      - Outside the n+ ring, pSD is drawn only at the cell's sides, where a neighbour's P+ Activ needs it.
-     - ``make ring-slice`` (no violation in the kit's deck).
+     - Sign-off's drc of AOI221_HARD_X1, which draws the fix (no violation). The guarded slice that first showed the case is retired.
    * - S2
      - The pSD over a 0.15 um ptap ring segment, with 0.03 um on each side, is 0.21 um wide, less than pSD.a (0.31 um).
      - medium
      - The segment's pSD is widened away from the nMOS, towards the NWell, where no rule limits it.
-     - ``make ring-slice`` (no violation in the kit's deck).
+     - Sign-off's drc of AOI221_HARD_X1, which draws the fix (no violation). The guarded slice that first showed the case is retired.
+   * - R3.1
+     - AOI221_HARD_X1 cannot be wired in Metal1 alone. The guarded n zone holds one 0.30 um finger a column, so n1 needs two or more diffusion columns with an A or B gate between them, the strip cannot be raised to free a strap beneath it, and round the band between the strips the terminals of n1 and gate A alternate, so their paths must cross.
+     - high
+     - The cell joins its gate bars and the nets that cross them on Metal2, declared with its Via1 as obstructions in its LEF, and doc/cells.rst lists the runs and the 20 Metal2 tracks they take from the router. Y's drain between the A bars and the four p1 drains right of the p strip's break reach their wires on Metal2 too.
+     - Sign-off's drc, lvs, lef and routed checks of the drawn AOI221_HARD_X1 (the block holds u_vote_hard), and tests/test_aoi221_hard.py (the LEF declares one obstruction for each Metal2 run, and every signal pin keeps a Via1 access point clear of them).
+   * - R3.5
+     - In the guarded p zone a shared drain contact lies below the channel in Activ beside the poly bars. At a 0.78 um pitch the Activ between bars is 0.24 um wide after Gat.d, where a contact with its Cnt.c enclosure needs 0.30.
+     - medium
+     - Shared drain columns stand at 0.84 um, below the channel for Y and above it for p1 and p2, and sources under the rail at 0.78 um. The width budget of doc/cells.rst carries the 0.90 um that this costs over 15 drains.
+     - Sign-off's drc of the drawn AOI221_HARD_X1, and tests/test_aoi221_hard.py (every shared drain step is 0.84 and every source step without an n node 0.78).
+   * - H1
+     - The ntap ring of AOI221_HARD_X1, contacted on its sides only, left the middle of its upper segment about 9 um from a contact, where the kit's LU.d allows 6 um. A 0.15 um segment cannot hold a contact.
+     - medium
+     - The upper segment widens downward to 0.30 um at two ties, above a VDD source and above a Y drain, where no drain reaches above the channel, each with a contact and Metal1 to the VDD rail.
+     - Sign-off's drc of AOI221_HARD_X1 (the kit's maximal deck runs LU.d, no violation), and the recipe, which stops if a tie stands above a drain that reaches above the channel.
    * - O1
      - The plan holds that in the folded AOI221 an unsplit E in the middle of the pull-up chain leaves a pull-down column empty in mid-row, so that only the split removes the break. In the free mode the search finds A, B, B, A, E, D, C, C, D, E with no break, because one of E's two pull-up fingers can close the p strip at the row's end, where the E column without a pull-down finger stands.
      - medium

@@ -8,7 +8,7 @@ from hitox.schematic import subcircuit, write_cdl
 
 ROOT = template.ROOT
 CELLS = ROOT / "cells"
-LIBRARY = ["INV_X1", "TAP", "TIEL", "FILL1", "AOI221_X1", "AOI221_SPLIT_X1", "AOI221_NAND_X1"]
+LIBRARY = ["INV_X1", "TAP", "TIEL", "FILL1", "AOI221_X1", "AOI221_SPLIT_X1", "AOI221_NAND_X1", "AOI221_HARD_X1"]
 VIEWS = ("gds", "cdl", "lef")
 GENERATOR = "python -m hitox.build"
 

@@ -54,6 +54,8 @@ TRANSIENT_OPTIONS = (".options trtol=1 chgtol=1e-18",)
 SETTLE_OHMS = 25e3
 SETTLE_TAUS = 5
 SETTLE_LEAST = 1.0e-9
+# a recipe may set a longer least window (SETTLE), up to this
+SETTLE_MOST = 10e-9
 SETTLED = 0.02
 # a rising output's window ends once it is this close to VDD after the ramp
 RISE_BAND = 0.005
@@ -104,6 +106,7 @@ class Cell:
     netlist: Path = None
     drive: float = 1.0
     early_rise: bool = True
+    settle: float = SETTLE_LEAST
 
     @property
     def physical_only(self):
@@ -149,7 +152,11 @@ def load_cell(name, netlists):
         raise CharError(f"{name}: DRIVE of {drive!r} INV_X1 is not a number from 0.5 to 16")
     # where an inner stage settles after Y, the rising output's window stays whole
     early_rise = not getattr(module, "INNER_STAGES", False)
-    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve(), float(drive), early_rise)
+    settle = getattr(module, "SETTLE", SETTLE_LEAST)
+    if isinstance(settle, bool) or not isinstance(settle, (int, float)) or not SETTLE_LEAST <= settle <= SETTLE_MOST:
+        raise CharError(f"{name}: SETTLE of {settle!r} s is not a number from {SETTLE_LEAST:g} to {SETTLE_MOST:g}")
+    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve(), float(drive), early_rise,
+                float(settle))
 
 
 def subcircuit_ports(netlist, name):
@@ -197,8 +204,8 @@ def window_end(start, length, step):
     return end
 
 
-def settle_time(load):
-    return max(SETTLE_LEAST, SETTLE_TAUS * SETTLE_OHMS * load)
+def settle_time(load, least=SETTLE_LEAST):
+    return max(least, SETTLE_TAUS * SETTLE_OHMS * load)
 
 
 @dataclass
@@ -214,15 +221,15 @@ class Point:
         return self.first + self.slew * 1e-9
 
 
-def point(slew, fanout, unit_load, drive=1.0):
+def point(slew, fanout, unit_load, drive=1.0, least=SETTLE_LEAST):
     load = fanout * unit_load
     # whole picoseconds, so the deck's times and the stop check agree exactly
-    stop = window_end(START + slew * 1e-9, settle_time(load), step_limit(fanout, drive))
+    stop = window_end(START + slew * 1e-9, settle_time(load, least), step_limit(fanout, drive))
     return Point(slew, fanout, load, START, stop)
 
 
-def grid(unit_load, drive=1.0):
-    return [point(slew, fanout, unit_load, drive) for slew, fanout in itertools.product(SLEWS, FANOUTS)]
+def grid(unit_load, drive=1.0, least=SETTLE_LEAST):
+    return [point(slew, fanout, unit_load, drive, least) for slew, fanout in itertools.product(SLEWS, FANOUTS)]
 
 
 EDGES = ("r", "f")
@@ -427,7 +434,7 @@ def characterise(cells, corner, folder, unit, jobs, options=()):
         tasks.append(Task("leakage", cell, corner, Path(folder) / corner.name / cell.name / "leakage",
                           options=options))
         owners.append((cell.name, "leakage", None))
-        cell_points = grid(unit, cell.drive)
+        cell_points = grid(unit, cell.drive, cell.settle)
         for pin, side, sense in cell.arcs():
             run_folder = Path(folder) / corner.name / cell.name / f"{pin}_{state_name(side)}"
             tasks.append(Task("arc", cell, corner, run_folder, pin, side, cell_points, options))

@@ -399,9 +399,10 @@ MATCH_LIMIT = 0.05
 
 def capacitance_section(name, recipe, corners):
     """Each input's capacitance beside the same pin of the cell the recipe matches, at both corners."""
-    reference = getattr(recipe, "MATCHES", None)
+    reference = getattr(recipe, "MATCHES", None) or getattr(recipe, "CIRCUIT", None)
     if reference is None:
         return []
+    sized = getattr(recipe, "MATCHES", None) is not None
     typical, slow = corners
     columns, misses = [], {}
     for corner in corners:
@@ -413,13 +414,18 @@ def capacitance_section(name, recipe, corners):
         table_rows.append([pin, figure(other / 1e-15), figure(own / 1e-15), f"{difference * 100:+.1f}",
                            figure(slow_other / 1e-15), figure(slow_own / 1e-15), f"{slow_difference * 100:+.1f}"])
     lines = section("Input capacitance")
-    lines += [f"{name} is sized so that each input matches the same pin of {reference} within "
-              f"{MATCH_LIMIT * 100:g}% at {typical.label}. The table gives both cells' Liberty pin capacitance "
-              "in fF and the difference in percent.", ""]
+    if sized:
+        lines += [f"{name} is sized so that each input matches the same pin of {reference} within "
+                  f"{MATCH_LIMIT * 100:g}% at {typical.label}. The table gives both cells' Liberty pin capacitance "
+                  "in fF and the difference in percent.", ""]
+    else:
+        lines += [f"{name} draws the circuit of {reference}, so every difference in pin capacitance comes from "
+                  "its layout. The table gives both cells' Liberty pin capacitance in fF and the difference in "
+                  "percent.", ""]
     lines += table(["Pin", f"{reference} {typical.name}", f"{name} {typical.name}", "Difference (%)",
                     f"{reference} {slow.name}", f"{name} {slow.name}", "Difference (%)"], table_rows)
     outside = misses[typical.name]
-    if outside:
+    if outside and sized:
         lines += [f"Outside the limit at {typical.name}: {', '.join(outside)}.", ""]
     return lines
 

@@ -105,11 +105,15 @@ def _take(counts, option):
     return counts[:index] + (counts[index] - 1,) + counts[index + 1:]
 
 
-def _transitions(strips, state, order):
-    """Every next column from a state: (gate, p option, n option, breaks added, Y contacts added, next state)."""
+def _transitions(strips, state, order, breaks=None, contacts=None):
+    """Every next column from a state: (gate, p option, n option, breaks added, Y contacts added, next state).
+
+    With budgets of breaks and contacts, a strip's move past them is dropped before the strips are paired.
+    """
     p_counts, n_counts, p_state, n_state, placed = state
     first = placed == 0
     gates = [order[placed]] if order is not None else strips.gates
+    bounded = breaks is not None
     moves = []
     for gate in gates:
         left = max(strips.remaining(p_counts, "p", gate), strips.remaining(n_counts, "n", gate))
@@ -117,22 +121,30 @@ def _transitions(strips, state, order):
             continue
         steps = {}
         for kind, counts, strip_state in (("p", p_counts, p_state), ("n", n_counts, n_state)):
-            steps[kind] = [(option, _take(counts, option)) + _strip_step(strip_state, option)
-                           for option in strips.options(counts, kind, gate, left)]
+            steps[kind] = []
+            for option in strips.options(counts, kind, gate, left):
+                following, close, added = _strip_step(strip_state, option)
+                if bounded and (added > contacts or (close and not first and breaks == 0)):
+                    continue
+                steps[kind].append((option, _take(counts, option), following, close, added))
         for p_option, p_counts_next, p_next, p_close, p_contacts in steps["p"]:
             for n_option, n_counts_next, n_next, n_close, n_contacts in steps["n"]:
                 if p_option is None and n_option is None:
                     continue
-                breaks = 0
+                if bounded and p_contacts + n_contacts > contacts:
+                    continue
+                added = 0
                 p_after, n_after = p_next, n_next
                 if not first and (p_close or n_close):
-                    breaks = 1
+                    added = 1
                     if p_after[1] == 1:
                         p_after = (p_after[0], 2)
                     if n_after[1] == 1:
                         n_after = (n_after[0], 2)
-                moves.append((gate, p_option, n_option, breaks, p_contacts + n_contacts,
-                              (p_counts_next, n_counts_next, p_after, n_after, placed + 1)))
+                # without an order only the first column is told apart, so equal states meet in the memo
+                placed_next = placed + 1 if order is not None else 1
+                moves.append((gate, p_option, n_option, added, p_contacts + n_contacts,
+                              (p_counts_next, n_counts_next, p_after, n_after, placed_next)))
     return moves
 
 
@@ -219,6 +231,20 @@ def _orders_of(pair, order):
     return cost[0], solver.suffixes(strips.initial())
 
 
+def _folded_pairs(tree, mode, fold, fingers, split):
+    pairs = []
+    for pull_down, pull_up in nets.networks(tree, mode, split):
+        folded = []
+        for kind, network in (("n", pull_down), ("p", pull_up)):
+            counts = {gate: fold for gate in {t.gate for t in network}}
+            for (finger_kind, gate), count in (fingers or {}).items():
+                if finger_kind == kind and gate in counts:
+                    counts[gate] = count
+            folded.append(nets.fold(network, counts))
+        pairs.append(tuple(folded))
+    return pairs
+
+
 def search(text, mode, fold=1, fingers=None, split=(), order=None, jobs=None):
     """Least breaks of Y = !F over every column order, and every order that reaches it, best first.
 
@@ -230,16 +256,7 @@ def search(text, mode, fold=1, fingers=None, split=(), order=None, jobs=None):
         raise ValueError(f"mode must be chapter or free, not {mode!r}")
     tree = nets.parse(text)
     late = nets.late_inputs(tree)
-    pairs = []
-    for pull_down, pull_up in nets.networks(tree, mode, split):
-        folded = []
-        for kind, network in (("n", pull_down), ("p", pull_up)):
-            counts = {gate: fold for gate in {t.gate for t in network}}
-            for (finger_kind, gate), count in (fingers or {}).items():
-                if finger_kind == kind and gate in counts:
-                    counts[gate] = count
-            folded.append(nets.fold(network, counts))
-        pairs.append(tuple(folded))
+    pairs = _folded_pairs(tree, mode, fold, fingers, split)
 
     gates = Strips(*pairs[0]).gates
     if order is not None:
@@ -278,6 +295,79 @@ def search(text, mode, fold=1, fingers=None, split=(), order=None, jobs=None):
     results[0] = Ranked(first.order, first.breaks, first.output_contacts, first.late,
                         first.pull_down, first.pull_up, columns)
     return Result(least, tuple(results))
+
+
+# first order of one network pair
+
+class Bounded:
+    """Whether the columns can be completed within a number of breaks and of contacts on Y.
+
+    A strip's move that breaks or adds contacts past the budget is dropped before the strips are
+    paired, which keeps the proof that no order has fewer breaks affordable at four fingers a gate.
+    """
+
+    def __init__(self, strips):
+        self.strips = strips
+        self.terminals = {kind: [OUTPUT in finger[2] for finger in strips.fingers[kind]] for kind in ("p", "n")}
+        self.feasible = lru_cache(maxsize=None)(self._feasible)
+
+    def floor(self, state):
+        """Least contacts on Y still to come: a contact serves at most two finger ends."""
+        total = 0
+        for kind, counts, (last, gap) in (("p", state[0], state[2]), ("n", state[1], state[3])):
+            ends = sum(count for count, on_y in zip(counts, self.terminals[kind]) if on_y)
+            if ends and last == OUTPUT and gap == 0:
+                ends -= 1
+            total += (ends + 1) // 2
+        return total
+
+    def moves(self, state, breaks, contacts):
+        return _transitions(self.strips, state, None, breaks, contacts)
+
+    def _feasible(self, state, breaks, contacts):
+        if not any(state[0]) and not any(state[1]):
+            return True
+        if self.floor(state) > contacts:
+            return False
+        return any(self.feasible(following, breaks - cost, contacts - added)
+                   for *_, cost, added, following in self.moves(state, breaks, contacts))
+
+
+def first(text, mode, fold=1, fingers=None):
+    """The order that search ranks first, for a mode with one network pair.
+
+    The least breaks, then the least contacts on Y, are found as the least budgets that a completion
+    fits, and the order is then built one column at a time from the earliest gate that still fits them.
+    It gives search's first order without listing every order that reaches the least breaks.
+    """
+    if mode not in MODES:
+        raise ValueError(f"mode must be chapter or free, not {mode!r}")
+    pairs = _folded_pairs(nets.parse(text), mode, fold, fingers, ())
+    if len(pairs) != 1:
+        raise ExpressionError(f"the {mode} mode gives {len(pairs)} network pairs; first takes one")
+    strips = Strips(*pairs[0])
+    bounded = Bounded(strips)
+    start = strips.initial()
+    most = sum(sum(count for count, on_y in zip(start[index], bounded.terminals[kind]) if on_y) * 2
+               for index, kind in ((0, "p"), (1, "n")))
+    breaks = next(count for count in range(strips.total + 1) if bounded.feasible(start, count, most))
+    contacts = next(count for count in range(most + 1) if bounded.feasible(start, breaks, count))
+
+    frontier = {(start, breaks, contacts)}
+    order = []
+    while not any(not any(state[0]) and not any(state[1]) for state, _, _ in frontier):
+        moves = [(move, left, room) for state, left, room in frontier for move in bounded.moves(state, left, room)]
+        for gate in strips.gates:
+            following = {(after, left - cost, room - added)
+                         for (move_gate, _, _, cost, added, after), left, room in moves
+                         if move_gate == gate and bounded.feasible(after, left - cost, room - added)}
+            if following:
+                frontier = following
+                order.append(gate)
+                break
+    columns = Search(strips, order).arrangement()
+    return Ranked(tuple(order), breaks, contacts, late_score(*pairs[0], nets.late_inputs(nets.parse(text))),
+                  pairs[0][0], pairs[0][1], columns)
 
 
 # stick diagram
@@ -335,6 +425,8 @@ def main(argv=None):
     parser.add_argument("--split", action="append", default=[], help="input split into two parallel halves")
     parser.add_argument("--order", help='one gate sequence to evaluate, as "A B D C"')
     parser.add_argument("--jobs", default=str(len(os.sched_getaffinity(0))), help="worker processes, one a core by default")
+    parser.add_argument("--first", action="store_true",
+                        help="only the first order, found without listing the others (chapter mode)")
     try:
         args = parser.parse_args(argv)
         if args.mode not in MODES:
@@ -345,7 +437,13 @@ def main(argv=None):
             raise ExpressionError(f"--jobs takes a whole number of at least 1, not {args.jobs!r}")
         fingers = dict(_fingers(text) for text in args.fingers)
         order = args.order.split() if args.order is not None else None
-        result = search(args.expression, args.mode, int(args.fold), fingers, args.split, order, int(args.jobs))
+        if args.first:
+            if order is not None or args.split:
+                raise ExpressionError("--first takes neither --order nor --split")
+            best = first(args.expression, args.mode, int(args.fold), fingers)
+            result = Result(best.breaks, (best,))
+        else:
+            result = search(args.expression, args.mode, int(args.fold), fingers, args.split, order, int(args.jobs))
     except ExpressionError as error:
         print(f"hitox.euler: {error}", file=sys.stderr)
         return 2

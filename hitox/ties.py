@@ -21,8 +21,8 @@ class LayoutError(RuntimeError):
     pass
 
 
-def load(path, top=None):
-    """Activ, pSD and NWell of the flattened top cell as regions in database units, and the unit in um."""
+def read_top(path, top=None):
+    """The layout of a GDS file and its top cell, named or the only one."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"no layout at {path}")
@@ -36,11 +36,16 @@ def load(path, top=None):
         tops = layout.top_cells()
         if len(tops) != 1:
             raise LayoutError(f"{path} has {len(tops)} top cells, name one with --top")
-        cell = tops[0]
-    else:
-        cell = layout.cell(top)
-        if cell is None:
-            raise LayoutError(f"{path} has no cell {top}")
+        return layout, tops[0]
+    cell = layout.cell(top)
+    if cell is None:
+        raise LayoutError(f"{path} has no cell {top}")
+    return layout, cell
+
+
+def load(path, top=None):
+    """Activ, pSD and NWell of the flattened top cell as regions in database units, and the unit in um."""
+    layout, cell = read_top(path, top)
 
     # copy the shapes, because a region made straight from the iterator reads nothing once the layout is freed;
     # layout.layer adds a missing layer empty, whereas find_layer gives None and the iterator then reads every layer

@@ -287,28 +287,53 @@ def test_staged_cell_runs_whole_windows_at_its_own_step():
     assert halts == {} and sorted(stops) == ["tlast_f_0", "tlast_f_1", "tlast_r_0", "tlast_r_1"]
 
 
-@pytest.mark.parametrize("drive", [0.4, 17, "2.7", None, True])
-def test_drive_outside_its_range_fails(monkeypatch, tmp_path, drive):
+def recipe_with(monkeypatch, tmp_path, **values):
     recipe = char.build.recipe("INV_X1")
-    monkeypatch.setattr(recipe, "DRIVE", drive, raising=False)
+    for name, value in values.items():
+        monkeypatch.setattr(recipe, name, value, raising=False)
     monkeypatch.setattr(char.build, "recipe", lambda name: recipe)
     (tmp_path / "INV_X1.spice").write_text(".subckt INV_X1 A Y VDD VSS\n.ends\n")
-    with pytest.raises(CharError, match="DRIVE of"):
+
+
+@pytest.mark.parametrize("name, value", [("DRIVE", value) for value in (0.4, 17, "2.7", None, True)]
+                         + [("SETTLE", value) for value in (0.99e-9, 10.01e-9, "2e-9", None, True)])
+def test_recipe_figure_outside_its_range_fails(monkeypatch, tmp_path, name, value):
+    recipe_with(monkeypatch, tmp_path, **{name: value})
+    with pytest.raises(CharError, match=f"{name} of"):
         char.load_cell("INV_X1", tmp_path)
 
 
 @pytest.mark.parametrize("drive", [0.5, 16, 2.7])
 def test_drive_inside_its_range_is_read(monkeypatch, tmp_path, drive):
-    recipe = char.build.recipe("INV_X1")
-    monkeypatch.setattr(recipe, "DRIVE", drive, raising=False)
-    monkeypatch.setattr(recipe, "INNER_STAGES", True, raising=False)
-    monkeypatch.setattr(char.build, "recipe", lambda name: recipe)
-    (tmp_path / "INV_X1.spice").write_text(".subckt INV_X1 A Y VDD VSS\n.ends\n")
+    recipe_with(monkeypatch, tmp_path, DRIVE=drive, INNER_STAGES=True)
     cell = char.load_cell("INV_X1", tmp_path)
     assert (cell.drive, cell.early_rise) == (drive, False)
 
 
-def test_characterise_runs_each_cell_on_the_grid_of_its_drive(monkeypatch, tmp_path):
+@pytest.mark.parametrize("settle", [1e-9, 10e-9, 2e-9])
+def test_settle_inside_its_range_is_read(monkeypatch, tmp_path, settle):
+    recipe_with(monkeypatch, tmp_path, SETTLE=settle)
+    assert char.load_cell("INV_X1", tmp_path).settle == settle
+
+
+def test_longer_least_window_lengthens_only_the_short_windows():
+    plain, long = char.grid(2.734e-15), char.grid(2.734e-15, 1.0, 2e-9)
+    for short, stretched in zip(plain, long):
+        assert stretched.stop - stretched.ramp_end >= max(2e-9, char.settle_time(short.load)) - 1e-12
+        if char.settle_time(short.load) >= 2e-9:
+            assert stretched == short
+    # 5 times 25 kOhm at four loads is 1.37 ns, so the window grows to 2 ns
+    four = [index for index, point in enumerate(plain) if point.fanout == 4][0]
+    assert long[four].stop - long[four].ramp_end == pytest.approx(2e-9, abs=2e-12)
+    assert plain[four].stop - plain[four].ramp_end == pytest.approx(1.367e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("field, value, expected", [
+    ("drive", 5.0, lambda unit: char.grid(unit, 5.0)),
+    ("settle", 2e-9, lambda unit: char.grid(unit, 1.0, 2e-9)),
+])
+def test_characterise_runs_each_cell_on_its_own_grid(monkeypatch, tmp_path, field, value, expected):
+    # at this unit load the window of 0.4 ns and four loads on a drive of 5 ends at 2.001 ns, 1000 of its steps
     seen = []
 
     def capture(tasks, jobs):
@@ -316,12 +341,11 @@ def test_characterise_runs_each_cell_on_the_grid_of_its_drive(monkeypatch, tmp_p
         raise RuntimeError("captured")
 
     monkeypatch.setattr(char, "pool_map", capture)
-    # at this unit load the window of 0.4 ns and four loads on a drive of 5 ends at 2.001 ns, 1000 of its steps
-    strong = inverter()
-    strong.drive = 5.0
+    own = inverter()
+    setattr(own, field, value)
     with pytest.raises(RuntimeError, match="captured"):
-        char.characterise([inverter(), strong], char.CORNERS["tt"], tmp_path, 3.162e-15, 1)
+        char.characterise([inverter(), own], char.CORNERS["tt"], tmp_path, 3.162e-15, 1)
     arcs = [task for task in seen if task.kind == "arc"]
-    assert [task.cell.drive for task in arcs] == [1.0, 5.0]
+    assert [getattr(task.cell, field) for task in arcs] == [getattr(inverter(), field), value]
     assert arcs[0].points == char.grid(3.162e-15)
-    assert arcs[1].points == char.grid(3.162e-15, 5.0) != arcs[0].points
+    assert arcs[1].points == expected(3.162e-15) != arcs[0].points

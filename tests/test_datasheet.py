@@ -269,3 +269,13 @@ def test_capacitance_section_names_a_pin_past_the_limit(tmp_path):
 
 def test_capacitance_section_only_for_a_recipe_that_matches_a_cell():
     assert datasheet.capacitance_section("STAGED", SimpleNamespace(), match_corners(CASES / "liberty_match.lib")) == []
+
+
+def test_capacitance_section_of_a_cell_drawn_from_another_sets_no_limit(tmp_path):
+    path = tmp_path / "match.lib"
+    path.write_text((CASES / "liberty_match.lib").read_text().replace("capacitance : 104.99;",
+                                                                        "capacitance : 105.01;"))
+    lines = datasheet.capacitance_section("STAGED", SimpleNamespace(CIRCUIT="MATCH"), match_corners(path))
+    assert any(line.startswith("STAGED draws the circuit of MATCH") for line in lines)
+    assert not any("within" in line or line.startswith("Outside") for line in lines)
+    assert [line.split()[0] for line in lines if line.startswith(("A ", "B "))] == ["A", "B"]

@@ -301,7 +301,19 @@ def test_command_with_one_order():
     assert "][" in result.stdout
 
 
+def test_command_gives_the_first_order_alone():
+    result = run(AOI221, "--first", "--fold", "2", "--fingers", "n:E=1")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[:2] == ["breaks: 1", "order: " + " ".join(
+        euler.search(AOI221, "chapter", fold=2, fingers=PLAN_FOLDING, jobs=JOBS).best.order)]
+    assert lines.count("") == 1 and not lines[2].startswith("order: ")
+
+
 @pytest.mark.parametrize("args", [
+    [AOI221, "--first", "--order", "A B C D E"],
+    [AOI221, "--first", "--split", "E"],
+    [AOI221, "--first", "--mode", "free"],
     ["!A*B + C"],
     ["A*B + C#D"],
     [""],
@@ -318,3 +330,43 @@ def test_command_refuses_bad_input(args):
     assert result.returncode == 2
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+# first order without the listing
+
+@pytest.mark.parametrize("text, fold, fingers", [
+    (AOI22, 1, None),
+    (AOI221, 1, None),
+    (AOI221, 2, PLAN_FOLDING),
+    (AOI221, 3, None),
+    ("A*(B + C) + D*E", 1, None),
+    (AOI221, 2, {("p", "E"): 1, ("n", "A"): 1}),
+])
+def test_first_is_the_order_that_search_ranks_first(text, fold, fingers):
+    found = euler.first(text, "chapter", fold, fingers)
+    best = euler.search(text, "chapter", fold, fingers, jobs=JOBS).best
+    assert (found.order, found.breaks, found.output_contacts) == (best.order, best.breaks, best.output_contacts)
+    assert found.columns == best.columns
+
+
+def test_first_takes_the_least_breaks_before_the_least_contacts():
+    found = euler.first(AOI22, "chapter")
+    assert found.breaks == 0
+    assert euler.search(AOI22, "chapter", order="A B C D".split(), jobs=JOBS).breaks == 1
+
+
+def test_first_refuses_the_free_mode_and_a_bad_mode():
+    with pytest.raises(nets.ExpressionError):
+        euler.first(AOI221, "free")
+    with pytest.raises(ValueError):
+        euler.first(AOI221, "loose")
+
+
+def test_contact_floor_counts_two_finger_ends_a_contact():
+    down, up = nets.networks(AOI221, "chapter")[0]
+    bounded = euler.Bounded(euler.Strips(nets.fold(down, 2), nets.fold(up, 2)))
+    start = bounded.strips.initial()
+    # pull-down ends on Y: A, C twice and E twice, so three contacts; pull-up E twice, so one
+    assert bounded.floor(start) == 4
+    assert not bounded.feasible(start, 5, 3)
+    assert bounded.feasible(start, 5, 4) == (euler.first(AOI221, "chapter", 2).output_contacts == 4)

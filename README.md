@@ -18,9 +18,11 @@ The other cells of the plan (AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every v
 
 ## Ordering tool
 
-`python -m hitox.euler "A*B + C*D + E" --mode chapter` builds the pull-down and pull-up networks of Y = !F and prints the least number of diffusion breaks over every gate order, every order that reaches it and a stick diagram of the best. doc/ordering.rst describes the method, the options and the results for AOI21, AOI22 and AOI221.
+`python -m hitox.euler "A*B + C*D + E" --mode chapter` builds the pull-down and pull-up networks of Y = !F and prints the least number of diffusion breaks over every gate order, every order that reaches it and a stick diagram of the best. `--first` prints the first order alone, which the listing cannot reach in useful time at four fingers a pull-up. doc/ordering.rst describes the method, the options and the results for AOI21, AOI22 and AOI221.
 
 ## Tie distance
+
+`python -m hitox.spacing GDS [--top CELL]` gives a cell's least distance between drain diffusions of different nets across field oxide or a diffusion break. It joins the diffusion to the labelled nets through Cont, Metal1, Via1 and Metal2, leaves out VDD and VSS, and lists apart the pairs that face each other across one channel. doc/cells.rst gives its figures for AOI221_X1 and AOI221_HARD_X1.
 
 `python -m hitox.ties GDS [--top CELL]` measures, for every point of N+ Activ outside NWell, the straight distance to the nearest ptap, and fails beyond the 20 um of LU.b in the SG13G2 layout rules. The kit's own LU.b, which sign-off runs, flags only an N+ shape that no grown ptap touches, so `make ties` runs this check on the routed block. N+ Activ is Activ outside pSD, and a ptap is Activ under pSD outside NWell, as in the kit's deck. It prints the greatest distance and where it lies, then `ties: PASS` or `ties: FAIL`. The figure is found to within 1 nm, and a diagonal offset counts its full Euclidean length. `--limit` moves the limit for tests.
 
@@ -49,7 +51,7 @@ Two commands do all set-up on a fresh machine and build from source.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python 3.12 environment (.venv) on first use, builds every view into build/, measures mu, routes the block and runs `signoff run signoff/hitox33.toml` |
-| `make test` | runs the unit tests on every core and then everything CI runs: the views, characterisation, the routed block and the tests that read them, the tie distance, the guarded-ring slice through the kit's DRC deck, the datasheets, the study's derived point, sign-off, and prints signoff/pending |
+| `make test` | runs the unit tests on every core and then everything CI runs: the views, characterisation, the routed block and the tests that read them, the tie distance, the datasheets, the study's derived point, sign-off, and prints signoff/pending |
 
 After a change that moves a committed view, `make update-views` copies the rebuilt CDL, LEF, Liberty, Verilog, tech/mu.toml and doc/split_gain.rst over the committed ones and writes the datasheets into doc/datasheets from them. Sign-off's rebuilt check fails while a view differs.
 
@@ -67,7 +69,7 @@ Python 3.12 (/root/.pyenv/versions/3.12.1) carries the environment. uv and the p
 |---|---|
 | cells | one recipe for each cell: pins, function, devices and layout |
 | hitox | the generators, views, template and benches |
-| tech | the cell frame (template.toml), the measured mu (mu.toml) and the guarded-ring slice |
+| tech | the cell frame (template.toml) and the measured mu (mu.toml) |
 | cdl, lef | committed views, written by `python -m hitox.build` |
 | lib, verilog | committed Liberty and Verilog, written by `python -m hitox.char` and `python -m hitox.views.verilog` |
 | signoff | the sign-off configuration, the locked limits and the pending list |
