@@ -370,3 +370,7 @@ def test_contact_floor_counts_two_finger_ends_a_contact():
     assert bounded.floor(start) == 4
     assert not bounded.feasible(start, 5, 3)
     assert bounded.feasible(start, 5, 4) == (euler.first(AOI221, "chapter", 2).output_contacts == 4)
+    # unfolded, the odd end counts round up: three pull-down ends need two contacts, one pull-up end one
+    single = euler.Bounded(euler.Strips(down, up))
+    assert single.floor(single.strips.initial()) == 3
+    assert euler.first(AOI221, "chapter").output_contacts >= 3
