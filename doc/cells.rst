@@ -404,20 +404,20 @@ Width
 
 The cell is 41 sites (19.68) wide. The table sums the least width that the rules allow for this order.
 
-=========================================  ========================================  =====  =====  ======
-Stretch                                    Rules                                     Each   Count  Sum
-=========================================  ========================================  =====  =====  ======
-cell side to the n+ ring                   NW.e1                                     0.620  2      1.240
-ring side                                  contacted ntap                            0.300  2      0.600
-ring to P+ Activ                           pSD.d1 + pSD.c                            0.210  2      0.420
-P+ Activ end to the first gate (VDD)       Cnt.c + Cnt.a + Cnt.f + Gat.a4/2          0.540  1      0.540
-last gate to the P+ Activ end (p2 drain)   Gat.a4/2 + Gat.d + Cnt.c + Cnt.a + Cnt.c  0.570  1      0.570
-gate to gate over a shared drain           Gat.a4 + 2 (Gat.d + Cnt.c) + Cnt.a       0.840  15     12.600
-gate to gate over a VDD source             Gat.a4 + 2 Cnt.f + Cnt.a                  0.780  2      1.560
-gate to gate over a VDD source and n1      Gat.a3 + 2 Cnt.f + Cnt.a                  0.830  1      0.830
-gate to gate across the break              0.540 + Act.b + 0.570                     1.320  1      1.320
-least width                                                                                        19.680
-=========================================  ========================================  =====  =====  ======
+========================================  ========================================  =====  =====  ======
+Stretch                                   Rules                                     Each   Count  Sum
+========================================  ========================================  =====  =====  ======
+cell side to the n+ ring                  NW.e1                                     0.620  2      1.240
+ring side                                 contacted ntap                            0.300  2      0.600
+ring to P+ Activ                          pSD.d1 + pSD.c                            0.210  2      0.420
+P+ Activ end to the first gate (VDD)      Cnt.c + Cnt.a + Cnt.f + Gat.a4/2          0.540  1      0.540
+last gate to the P+ Activ end (p2 drain)  Gat.a4/2 + Gat.d + Cnt.c + Cnt.a + Cnt.c  0.570  1      0.570
+gate to gate over a shared drain          Gat.a4 + 2 (Gat.d + Cnt.c) + Cnt.a        0.840  15     12.600
+gate to gate over a VDD source            Gat.a4 + 2 Cnt.f + Cnt.a                  0.780  2      1.560
+gate to gate over a VDD source and n1     Gat.a3 + 2 Cnt.f + Cnt.a                  0.830  1      0.830
+gate to gate across the break             0.540 + Act.b + 0.570                     1.320  1      1.320
+least width                                                                                       19.680
+========================================  ========================================  =====  =====  ======
 
 The least width is exactly 41 sites, and the drawn columns take it. AOI221_X1 is 20 sites, with a least width of 9.245. Of the 10.435 more, the fold of four costs 7.48, because the guarded p zone holds 0.95 where the plain one holds 2.12, so the row has 20 columns instead of 10. The rings and their clearances cost 2.055 more at the cell's sides than the plain cell's Act.b/2 and contact extensions. The drain pitch of design-review row R3.5 costs 0.06 at each of the 15 shared drains, 0.90 in all.
 

@@ -3,6 +3,49 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Run with AOI221_HARD_X1
+-----------------------
+
+A clean clone of commit 32b198f was run beside the project's folder, so that sign-off found ../shared/lock. The commit adds AOI221_HARD_X1 with its Liberty at both corners, puts it in the routed block and retires the guarded-ring slice with hitox.kitdrc. The run ended with exit status 0 and SIGNOFF OPEN, with 13 groups passing and spec and goals open only on the rows of signoff/pending.
+
+===========================  ===============================================  ==========
+Step                         Command (a Makefile target)                      32b198f
+===========================  ===============================================  ==========
+environment                  ``make .venv/ready``                             11 s
+unit tests                   ``make unit`` (836 tests)                        65 s
+views                        ``make views``: GDS, CDL and LEF of 8 cells      25 s
+characterisation             ``make liberty``                                 820 s
+block                        ``make block``: OpenROAD and the stream          5 s
+tests of build/              ``make extracted-tests`` (49 tests)              58 s
+tie distance                 ``make ties``                                    0 s
+datasheets                   ``make datasheets``: 8 pages and pictures        9 s
+mu                           ``make mu``                                      11 s
+study                        ``make study``: the derived point at both        9 s
+                             corners
+sign-off                     ``make signoff``                                 128 s
+sum of the steps                                                              1141 s
+whole run                    ``bash .ci/run``                                 1146 s
+===========================  ===============================================  ==========
+
+Against the clone of 2317ab1 (939 s), characterisation grew by 196 s and sign-off by 23 s, to 128 s for eight cells. On cores 2 and 3 of the same machine, during this run, ``python -m hitox.char --jobs 2`` took 189 s for AOI221_HARD_X1 and INV_X1 at both corners and 118 s for AOI221_X1 and INV_X1, so the guarded cell with INV_X1 costs 1.6 times the plain one with INV_X1, near the plan's 1.56. Its windows of at least 2 ns (doc/characterisation.rst, section Guarded cell) are part of that cost. The views took 25 s against 8 s in the run of b7d1b7f, because the recipe asks hitox.euler for its first order, which takes about 20 s of one core. The guarded-ring slice, which took 56 s in the run of b7d1b7f, is gone, and the unit tests lost those of hitox.kitdrc and gained those of the new cell, the first-order search, the drain spacing and the settling window.
+
+The estimate for the whole library scales this run:
+
+============================================  ========  ======================================================
+Step                                          Estimate  From
+============================================  ========  ======================================================
+environment, views, unit tests                1.7 min   this run's 101 s
+characterisation of the eight cells so far    13.7 min  this run's 820 s
+characterisation of TIEH and BUF_X2           1 min     BUF_X2 at a drive of 2, with smaller steps
+study's derived point                         0.2 min   this run's 9 s
+block, tests of build/, ties, datasheets, mu  1.7 min   this run's 83 s, with more cells
+sign-off checks                               2.5 min   this run's 128 s and 20 s for the three new cells
+critical-charge and leakage benches           8 min     the plan
+sum                                           29 min
+============================================  ========  ======================================================
+
+The estimate stays well below the 45 minutes at which the plan must change. On a machine as slow as the one of the earlier runs, whose characterisation of the same cells took 1.8 times as long, the steps other than the plan's 8 minutes would bring it to about 42 minutes. The next lever is still ngspice's ``reset`` before each edge, about 30% of an arc's time (section Runs with the load-only step limit).
+
 Runs with AOI221_NAND_X1
 ------------------------
 
