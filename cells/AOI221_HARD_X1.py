@@ -46,8 +46,8 @@ BELOW = ("Y",)
 # contacts of the n+ ring's upper segment.
 LEVELS = {"L1": 1.68, "L2": 2.10, "L3": 2.52, "U1": 5.07, "U2": 5.46, "U3": 5.88, "U4": 6.30, "U5": 6.72}
 
-# Metal1 from each drain node, by net: the level it rises or drops to, or None where the node
-# meets Metal2 on its own contact
+# Metal1 from each drain node, by net, to the level it rises or drops to; a node with a Metal2 column
+# on its own contact has a landing there instead
 RISE = {"n1": "L1", "n2": "L1", "Y": "L2", "p1": "U2", "p2": "U1"}
 
 # Metal2 columns: net, place, and the rows and levels where a Via1 joins it to Metal1. A place is
@@ -135,16 +135,13 @@ class Geometry:
         self.end = snap(half + rule("cnt_c"))
 
     def place(self, p_width):
-        """Centres of the columns and the cell's needed width, the p+ ring's inner edge as the start."""
+        """Steps between neighbouring columns, once the pull-up finger's width sets the rows above it."""
         frame, rule = self.frame, self.frame.rule
-        p_top = snap(self.p_low + p_width)
-        vdd_top = frame.vdd_rail.high
-        self.p_high = p_top
-        self.rows["PA"] = snap(vdd_top + rule("m1_b") + rule("m1_c1") + self.half)
+        self.p_high = snap(self.p_low + p_width)
+        self.rows["PA"] = snap(frame.vdd_rail.high + rule("m1_b") + rule("m1_c1") + self.half)
         steps = []
         for index in range(1, len(self.columns)):
             left, right = self.columns[index - 1], self.columns[index]
-            need = 0.0
             if left.p[2] == right.p[1]:
                 need = 2 * (self.source_offset if left.p[2] == "VDD" else self.drain_offset)
             else:
@@ -155,7 +152,6 @@ class Geometry:
                 else:
                     need = max(need, 2 * (self.n_offset + self.end) + rule("act_b"))
             steps.append(snap(need))
-        self.steps = steps
         return steps
 
     def p_end(self, net):

@@ -24,7 +24,9 @@ ARCS = {("AOI221_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
         ("AOI221_SPLIT_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
         ("AOI221_SPLIT_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D"),
         ("AOI221_NAND_X1", "A"): ({"B": 1, "C": 0, "D": 0, "E": 0}, "B&!C&!D&!E"),
-        ("AOI221_NAND_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
+        ("AOI221_NAND_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D"),
+        ("AOI221_HARD_X1", "A"): ({"B": 1, "C": 0, "D": 0, "E": 0}, "B&!C&!D&!E"),
+        ("AOI221_HARD_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
 
 # worst grid point of each figure in the survey of every point, sources of this test's commit
 WORST = [
@@ -57,6 +59,9 @@ WORST = [
     # where its step limit from the load alone and an early end of its rising output missed most
     ("AOI221_NAND_X1", "A", "tt", 0.025, 2, "rise", "transition"),
     ("AOI221_NAND_X1", "A", "ss", 0.1, 1, "rise", "energy"),
+    # the guarded cell's worst transition and energy, with its windows of at least 2 ns
+    ("AOI221_HARD_X1", "E", "tt", 0.4, 8, "rise", "transition"),
+    ("AOI221_HARD_X1", "E", "ss", 0.05, 1, "rise", "energy"),
 ]
 
 
@@ -123,7 +128,7 @@ def characterised(folder, cell, pin, corner, slew, fanout, unit):
     """The characteriser's one-point run of the arc, by output edge, with the point it ran."""
     side, _ = ARCS[(cell, pin)]
     loaded = char.load_cell(cell, EXTRACTED)
-    point = char.point(slew, fanout, unit, loaded.drive)
+    point = char.point(slew, fanout, unit, loaded.drive, loaded.settle)
     task = char.Task("arc", loaded, char.CORNERS[corner], folder, pin, side, [point])
     return char.run_task(task)[0], point
 
@@ -199,7 +204,7 @@ def test_survey_of_every_grid_point(tmp_path, unit, cell, pin, corner):
     """
     side, _ = ARCS[(cell, pin)]
     loaded = char.load_cell(cell, EXTRACTED)
-    points = char.grid(unit, loaded.drive)
+    points = char.grid(unit, loaded.drive, loaded.settle)
     task = char.Task("arc", loaded, char.CORNERS[corner], tmp_path / "own", pin, side, points)
     table = char.run_task(task)
     vdd = CORNERS[corner][1]
