@@ -2,7 +2,7 @@ import math
 from functools import lru_cache
 
 from hitox import euler, network
-from hitox.layout import Box, Drawing, contact_centres, islands, strip_nets
+from hitox.layout import Box, Drawing, contact_centres, islands, metal2_column, strip_nets, via1
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -386,8 +386,6 @@ def wire(cell, columns, centres, nodes, shape):
     for x, net in nodes["p"].values():
         if net == "VDD":
             low = snap(rows["PG"] + along + rule("m1_b") + cap - rule("cnt_c"))
-            # rounded up to 10 nm, so that the pair of contacts is centred on the 5 nm grid
-            low = snap(math.ceil(low / 0.01 - 1e-9) * 0.01)
             for y in contact_centres(low, shape.p_high, frame):
                 cell.contact(x, y)
             first = contact_centres(low, shape.p_high, frame)[0]
@@ -437,24 +435,20 @@ def wire(cell, columns, centres, nodes, shape):
                 cell.rect("Metal1", x - half, rows[level], x + half, y + half + cap)
                 attach.setdefault((gate, level), []).append((x, half))
 
-    # Metal2 columns with their Via1 and landings
+    # Metal2 columns with their Via1 and landings, upright beside the pull-up's gate contacts and drains
     for net, places in climbs.items():
         for x, levels in places:
             heights = [rows[level] for level in levels]
             for level, y in zip(levels, heights):
-                cell.rect("Via1", x - via, y - via, x + via, y + via)
-                single = (round(x, 3), level) in alone
-                if level == "PG":
-                    cell.rect("Metal1", x - across, y - along - (tall if single else 0), x + across, y + along)
-                elif level == "NG":
-                    cell.rect("Metal1", x - along, y - across, x + along, y + across + (pad if single else 0))
-                elif level != "PB":
-                    cell.rect("Metal1", x - along, y - across, x + along, y + across)
+                landing = via1(cell, x, y, along_x=level not in ("PG", "PB"))
+                if (round(x, 3), level) in alone:
+                    if level == "PG":
+                        cell.rect("Metal1", landing.x0, landing.y0 - tall, landing.x1, landing.y1)
+                    else:
+                        cell.rect("Metal1", landing.x0, landing.y0, landing.x1, landing.y1 + pad)
                 if level in LEVELS:
                     attach.setdefault((net, level), []).append((x, along))
-            width = via + rule("m2_c")
-            cell.rect("Metal2", x - width, min(heights) - via - rule("m2_c1"),
-                      x + width, max(heights) + via + rule("m2_c1"))
+            metal2_column(cell, x, min(heights), max(heights))
 
     # level lines joining each net's attachments, and the pins on theirs
     for (net, level), points in attach.items():

@@ -3,7 +3,7 @@ from functools import lru_cache
 
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          placed_columns, raised_n_low, under_strap, wiring)
+                          metal2_column, placed_columns, raised_n_low, under_strap, via1, wiring)
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -364,14 +364,8 @@ def nearest_metal2(frame, x, width):
 
 def climb(cell, x, band, upper):
     """Via1 on a band level, Metal2 up to a track above the p strip, and Via1 there."""
-    rule = cell.frame.rule
-    via = rule("v1_a") / 2
-    landing = (via + rule("v1_c"), via + rule("v1_c1"))
-    for low, high in (band, upper):
-        y = snap((low + high) / 2)
-        cell.rect("Via1", x - via, y - via, x + via, y + via)
-        cell.rect("Metal1", x - landing[1], y - landing[0], x + landing[1], y + landing[0])
     bottom = snap((band[0] + band[1]) / 2)
     top = snap((upper[0] + upper[1]) / 2)
-    width = via + rule("m2_c")
-    cell.rect("Metal2", x - width, bottom - via - rule("m2_c1"), x + width, top + via + rule("m2_c1"))
+    for y in (bottom, top):
+        via1(cell, x, y)
+    metal2_column(cell, x, bottom, top)

@@ -147,16 +147,19 @@ def load_cell(name, netlists):
     missing = set(module.PINS) - set(ports)
     if missing:
         raise CharError(f"{name}: extracted netlist lacks ports {sorted(missing)}")
-    drive = getattr(module, "DRIVE", 1.0)
-    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not 0.5 <= drive <= 16:
-        raise CharError(f"{name}: DRIVE of {drive!r} INV_X1 is not a number from 0.5 to 16")
+    drive = recipe_figure(name, module, "DRIVE", 1.0, (0.5, 16), "INV_X1")
     # where an inner stage settles after Y, the rising output's window stays whole
     early_rise = not getattr(module, "INNER_STAGES", False)
-    settle = getattr(module, "SETTLE", SETTLE_LEAST)
-    if isinstance(settle, bool) or not isinstance(settle, (int, float)) or not SETTLE_LEAST <= settle <= SETTLE_MOST:
-        raise CharError(f"{name}: SETTLE of {settle!r} s is not a number from {SETTLE_LEAST:g} to {SETTLE_MOST:g}")
-    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve(), float(drive), early_rise,
-                float(settle))
+    settle = recipe_figure(name, module, "SETTLE", SETTLE_LEAST, (SETTLE_LEAST, SETTLE_MOST), "s")
+    return Cell(name, module.FUNCTION, inputs, outputs[0], ports, area, netlist.resolve(), drive, early_rise, settle)
+
+
+def recipe_figure(name, module, key, default, limits, unit):
+    value = getattr(module, key, default)
+    low, high = limits
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+        raise CharError(f"{name}: {key} of {value!r} {unit} is not a number from {low:g} to {high:g}")
+    return float(value)
 
 
 def subcircuit_ports(netlist, name):

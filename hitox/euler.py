@@ -342,14 +342,16 @@ def first(text, mode, fold=1, fingers=None):
     """
     if mode not in MODES:
         raise ValueError(f"mode must be chapter or free, not {mode!r}")
-    pairs = _folded_pairs(nets.parse(text), mode, fold, fingers, ())
+    tree = nets.parse(text)
+    pairs = _folded_pairs(tree, mode, fold, fingers, ())
     if len(pairs) != 1:
         raise ExpressionError(f"the {mode} mode gives {len(pairs)} network pairs; first takes one")
     strips = Strips(*pairs[0])
     bounded = Bounded(strips)
     start = strips.initial()
-    most = sum(sum(count for count, on_y in zip(start[index], bounded.terminals[kind]) if on_y) * 2
-               for index, kind in ((0, "p"), (1, "n")))
+    # no finger has Y at both ends, so no arrangement has more contacts on Y than finger ends on Y
+    most = sum(count for index, kind in ((0, "p"), (1, "n"))
+               for count, on_y in zip(start[index], bounded.terminals[kind]) if on_y)
     breaks = next(count for count in range(strips.total + 1) if bounded.feasible(start, count, most))
     contacts = next(count for count in range(most + 1) if bounded.feasible(start, breaks, count))
 
@@ -366,7 +368,7 @@ def first(text, mode, fold=1, fingers=None):
                 order.append(gate)
                 break
     columns = Search(strips, order).arrangement()
-    return Ranked(tuple(order), breaks, contacts, late_score(*pairs[0], nets.late_inputs(nets.parse(text))),
+    return Ranked(tuple(order), breaks, contacts, late_score(*pairs[0], nets.late_inputs(tree)),
                   pairs[0][0], pairs[0][1], columns)
 
 

@@ -114,7 +114,9 @@ def contact_centres(low, high, frame):
         raise ValueError(f"no room for a contact between {low} and {high}")
     count = 1 + int(math.floor((room - size) / (size + space) + 1e-9))
     used = count * size + (count - 1) * space
-    first = low + enclosure + (room - used) / 2 + size / 2
+    # The first centre is snapped before stepping, because snapping each centre on its own can round
+    # two neighbours apart by a grid step and leave them 5 nm short of Cnt.b.
+    first = snap(low + enclosure + (room - used) / 2 + size / 2)
     return [snap(first + index * (size + space)) for index in range(count)]
 
 
@@ -149,6 +151,25 @@ def diffusion_contacts(drawing, x, low, high, reach=None):
     if reach is not None:
         y0, y1 = min(y0, reach), max(y1, reach)
     return drawing.rect("Metal1", x - half, y0, x + half, y1)
+
+
+def via1(cell, x, y, along_x=True):
+    """Via1 at (x, y) with its Metal1 landing, whose V1.c1 end caps lie along x or along y."""
+    rule = cell.frame.rule
+    half = rule("v1_a") / 2
+    cell.rect("Via1", x - half, y - half, x + half, y + half)
+    across, along = half + rule("v1_c"), half + rule("v1_c1")
+    if along_x:
+        return cell.rect("Metal1", x - along, y - across, x + along, y + across)
+    return cell.rect("Metal1", x - across, y - along, x + across, y + along)
+
+
+def metal2_column(cell, x, low, high):
+    """Metal2 at x over the Via1 centred at y = low and y = high, with M2.c on its sides and M2.c1 at its ends."""
+    rule = cell.frame.rule
+    half = rule("v1_a") / 2
+    width = half + rule("m2_c")
+    return cell.rect("Metal2", x - width, low - half - rule("m2_c1"), x + width, high + half + rule("m2_c1"))
 
 
 def under_strap(frame):

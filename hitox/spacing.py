@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from hitox.layers import layer
-from hitox.ties import LayoutError, read_top
+from hitox.ties import LayoutError, nearest, read_top
 
 SUPPLIES = {"VDD", "VSS"}
 CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2"]
@@ -82,16 +82,7 @@ def shared_channels(polygon, channels):
 
 
 def segments(polygon):
-    return [((edge.x1, edge.y1), (edge.x2, edge.y2)) for edge in polygon.each_edge()]
-
-
-def foot(point, segment):
-    """Nearest point of segment to point."""
-    (x, y), ((x1, y1), (x2, y2)) = point, segment
-    dx, dy = x2 - x1, y2 - y1
-    length = dx * dx + dy * dy
-    t = 0.0 if length == 0 else min(1.0, max(0.0, ((x - x1) * dx + (y - y1) * dy) / length))
-    return x1 + t * dx, y1 + t * dy
+    return [(edge.x1, edge.y1, edge.x2, edge.y2) for edge in polygon.each_edge()]
 
 
 def gap(first, second):
@@ -99,8 +90,8 @@ def gap(first, second):
     best, where = math.inf, None
     for one in segments(first):
         for other in segments(second):
-            for point, segment in [(one[0], other), (one[1], other), (other[0], one), (other[1], one)]:
-                x, y = foot(point, segment)
+            for point, segment in [(one[:2], other), (one[2:], other), (other[:2], one), (other[2:], one)]:
+                x, y = nearest(point, segment)
                 value = math.hypot(point[0] - x, point[1] - y)
                 if value < best:
                     best, where = value, ((point[0] + x) / 2, (point[1] + y) / 2)

@@ -56,12 +56,19 @@ def load(path, top=None):
     return regions, layout.dbu
 
 
-def distance(point, edge):
+def nearest(point, edge):
+    """Point of the edge (x1, y1, x2, y2) nearest to point."""
     x, y = point
     x1, y1, x2, y2 = edge
     dx, dy = x2 - x1, y2 - y1
-    t = min(1.0, max(0.0, ((x - x1) * dx + (y - y1) * dy) / (dx * dx + dy * dy)))
-    return math.hypot(x - x1 - t * dx, y - y1 - t * dy)
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else min(1.0, max(0.0, ((x - x1) * dx + (y - y1) * dy) / length))
+    return x1 + t * dx, y1 + t * dy
+
+
+def distance(point, edge):
+    x, y = nearest(point, edge)
+    return math.hypot(point[0] - x, point[1] - y)
 
 
 def corners(box):

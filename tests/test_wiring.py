@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from hitox import template
-from hitox.layout import Drawing, wiring
+from hitox.layout import Drawing, contact_centres, wiring
 
 XS = [1.0, 1.415, 1.83, 2.245]
 SPANS = {"HIGH": (2.0, 2.16), "LOW": (1.0, 1.16)}
@@ -79,3 +79,20 @@ LOW   ....
 def test_garbled_pictures_fail(frame, picture, message):
     with pytest.raises(ValueError, match=message):
         drawn(frame, picture)
+
+
+# contact columns
+
+def test_contact_column_keeps_cnt_b_where_its_centre_falls_between_grid_points(frame):
+    # 3.395 to 4.08 centres the pair at 3.5675 and 3.9075, half a grid step off
+    centres = contact_centres(3.395, 4.08, frame)
+    assert centres == [3.57, 3.91]
+    assert round(centres[1] - centres[0] - frame.rule("cnt_a"), 6) >= frame.rule("cnt_b")
+    assert centres[0] - frame.rule("cnt_a") / 2 >= 3.395 + frame.rule("cnt_c") - 1e-9
+    assert centres[1] + frame.rule("cnt_a") / 2 <= 4.08 - frame.rule("cnt_c") + 1e-9
+
+
+def test_contact_column_needs_room_for_one_contact(frame):
+    assert contact_centres(0.0, 0.30, frame) == [0.15]
+    with pytest.raises(ValueError):
+        contact_centres(0.0, 0.295, frame)
