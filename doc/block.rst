@@ -63,7 +63,7 @@ No step draws random numbers (``place_pins`` runs without ``-random``), so the b
 Results
 -------
 
-The figures below come from ``make block``, ``make ties`` and sign-off's routed check in the working tree of this change, on cores 2 to 7, where the block holds all four AOI221 variants. The core was widened from 64 to 80 sites a row, so that AOI221_NAND_X1 and AOI221_HARD_X1, of 41 sites each, fit their rows. The clean-clone CI run of doc/ci_budget.rst gave the same figures.
+The figures below come from ``make block``, ``make ties`` and sign-off's routed check in the working tree of commit 32b198f before it was committed, on cores 2 to 7, where the block holds all four AOI221 variants. The core was widened from 64 to 80 sites a row, so that AOI221_NAND_X1 and AOI221_HARD_X1, of 41 sites each, fit their rows. The clean-clone CI run of doc/ci_budget.rst gave the same figures.
 
 .. list-table::
    :header-rows: 1

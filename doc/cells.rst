@@ -462,9 +462,9 @@ p1       9.16, 10.84, 12.52,   4.165 to 5.605   p1 drains right of the break, ov
          15.88
 =======  ====================  ===============  ============================================
 
-The LEF declares this Metal2 and its Via1 as obstructions (``OBSTRUCTIONS`` in the recipe). Fifteen runs at 0.42 or more apart lie near 20 of the cell's 41 Metal2 tracks: 3.60, 4.08, 5.04, 5.52, 8.88, 9.36, 9.84, 10.32, 10.80, 11.28, 11.76, 12.24, 12.72, 13.20, 13.68, 14.16, 15.12, 15.60, 16.08 and 17.52. A wire of 0.20 on any of them would stand closer than M2.b (0.21) to a run, so the router cannot cross the cell on those tracks. No run spans the cell's height, and the other 21 tracks stay free. Because the cell's least width fills its 41 sites, the columns cannot be shifted to put more runs on tracks.
+The LEF declares this Metal2 and its Via1 as obstructions (``OBSTRUCTIONS`` in the recipe). In lef/AOI221_HARD_X1.lef of commit 32b198f, fifteen runs at 0.42 or more apart lie near 20 of the cell's 41 Metal2 tracks: 3.60, 4.08, 5.04, 5.52, 8.88, 9.36, 9.84, 10.32, 10.80, 11.28, 11.76, 12.24, 12.72, 13.20, 13.68, 14.16, 15.12, 15.60, 16.08 and 17.52. A wire of 0.20 on any of them would stand closer than M2.b (0.21) to a run, so the router cannot cross the cell on those tracks. No run spans the cell's height, and the other 21 tracks stay free. Because the cell's least width fills its 41 sites, the columns cannot be shifted to put more runs on tracks.
 
-Every signal pin holds Via1 access points on the track grid clear of the Metal2 (hitox.access on lef/AOI221_HARD_X1.lef):
+Every signal pin holds Via1 access points on the track grid clear of the Metal2 (hitox.access on lef/AOI221_HARD_X1.lef of commit 32b198f):
 
 ====  ================================
 Pin   Access points
@@ -480,7 +480,7 @@ Y     13, on the track at 5.88
 Drain spacing
 ~~~~~~~~~~~~~
 
-``python -m hitox.spacing`` reads a cell's GDS, joins its diffusion to the nets through Cont, Metal1, Via1 and Metal2, and gives the least distance between drain diffusions of different nets, leaving out supplies and pairs that face each other across one channel, which it gives apart.
+``python -m hitox.spacing`` reads a cell's GDS (here build/gds of commit 32b198f), joins its diffusion to the nets through Cont, Metal1, Via1 and Metal2, and gives the least distance between drain diffusions of different nets, leaving out supplies and pairs that face each other across one channel, which it gives apart.
 
 ================  =============  =============================================  =======================================
 Cell              Least          Pair, and the rules that set it                Across one channel
@@ -496,7 +496,7 @@ In AOI221_HARD_X1 the break has a VDD source on one side, so no two drains face 
 Timing and loads against AOI221_X1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from the committed Liberty, characterised from each cell's extracted netlist, and the datasheets set them out in full (doc/datasheets). Delays are the default arcs at tt, at 0.1 ns and four INV_X1 loads, in ps.
+The figures come from the Liberty of commit 32b198f, characterised from each cell's extracted netlist, and the datasheets set them out in full (doc/datasheets). Delays are the default arcs at tt, at 0.1 ns and four INV_X1 loads, in ps.
 
 =====  ==========================  ==========================  =================  =================
 Pin    AOI221_X1 rise / fall       AOI221_HARD_X1 rise / fall  Rise difference    Fall difference

@@ -539,6 +539,6 @@ CI runs the four worst transitions again in test_worst_point_meets_the_accuracy_
 Guarded cell
 ~~~~~~~~~~~~
 
-AOI221_HARD_X1 failed the settled check at ss with the 1 ns least window. Its A arc with B high, at 0.025 ns and two loads, left Y at 0.064 V (2.1% of VDD) when its falling window ended. After Y falls, p1 and p2 go on sharing their charge with it through the pull-ups that are on, and in this cell their diffusion and wiring hold more than in AOI221_X1. An own run of the same deck at one load, continued to 4 ns, read 41, 13.8, 7.4 and 3.3 mV at 1.045, 1.5, 2 and 3 ns. The recipe therefore sets ``SETTLE = 2e-9``, which lengthens the windows at one, two and four loads and leaves those at eight and sixteen loads, which are longer already. tests/test_char.py checks the range of ``SETTLE`` (0.99 and 10.01 ns, a string, None and a boolean fail), the grid's windows with it, and that each cell is run on the windows of its own ``SETTLE``.
+AOI221_HARD_X1, drawn as in commit 32b198f, failed the settled check at ss with the 1 ns least window in a run of ``make liberty`` before that commit. Its A arc with B high, at 0.025 ns and two loads, left Y at 0.064 V (2.1% of VDD) when its falling window ended. After Y falls, p1 and p2 go on sharing their charge with it through the pull-ups that are on, and in this cell their diffusion and wiring hold more than in AOI221_X1. An own run of the same deck at one load, continued to 4 ns (a deck that was not committed), read 41, 13.8, 7.4 and 3.3 mV at 1.045, 1.5, 2 and 3 ns. The recipe therefore sets ``SETTLE = 2e-9``, which lengthens the windows at one, two and four loads and leaves those at eight and sixteen loads, which are longer already. tests/test_char.py checks the range of ``SETTLE`` (0.99 and 10.01 ns, a string, None and a boolean fail), the grid's windows with it, and that each cell is run on the windows of its own ``SETTLE``.
 
 The survey of tests/test_step_built.py (``pytest -m survey``) ran AOI221_HARD_X1's A arc (B high, the others low) and E arc (the others low) at every grid point and both corners against 0.25 ps runs, on the sources and extracted cell of commit 31c0b05 with the 2 ns windows. Every point met the goals. The worst figures were 0.25 of the delay goal (E, tt, 0.05 ns, eight loads), 0.53 of the transition goal (E, tt, 0.4 ns, eight loads) and 0.54 of the energy goal (E, ss, 0.05 ns, one load), all with the output rising. The last two points are in the step test that CI runs.

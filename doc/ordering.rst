@@ -89,7 +89,7 @@ Command line
      - off
      - print only the first order, found without listing the others; the chapter's mode only, without ``--order`` or ``--split``
 
-The listing of every order grows with the folding. With four fingers a pull-up, AOI221_HARD_X1's folding, the search for the least cost alone took 545 s and the listing did not end within 300 s. ``--first`` (``hitox.euler.first``) finds the same first order in about 20 s. It first finds the least breaks and then the least contacts on Y as the least budgets within which the columns can still be completed, dropping every move that exceeds them and every state whose remaining Y finger ends need more contacts than are left (one contact serves two ends). It then builds the order one column at a time, taking the earliest input that still fits both budgets from any state reached so far. tests/test_euler.py checks that it gives search's first order, breaks, contacts and columns for six expressions and foldings.
+The listing of every order grows with the folding. With four fingers a pull-up, AOI221_HARD_X1's folding, the search for the least cost alone took 545 s and the listing did not end within 300 s, both with the code of commit 7d94e8c. ``--first`` (``hitox.euler.first``) finds the same first order in about 20 s of one core at commit 32b198f. It first finds the least breaks and then the least contacts on Y as the least budgets within which the columns can still be completed, dropping every move that exceeds them and every state whose remaining Y finger ends need more contacts than are left (one contact serves two ends). It then builds the order one column at a time, taking the earliest input that still fits both budgets from any state reached so far. tests/test_euler.py checks that it gives search's first order, breaks, contacts and columns for six expressions and foldings.
 
 For example, the folding of AOI221_X1 in the plan (every pull-up in two fingers, the A to D pull-downs in two fingers, E's pull-down in one) is searched with::
 
