@@ -29,7 +29,7 @@ whole run                    ``bash .ci/run``                                 11
 
 Against the clone of 2317ab1 (939 s), characterisation grew by 196 s and sign-off by 23 s, to 128 s for eight cells. On cores 2 and 3 of the same machine, during this run, ``python -m hitox.char --jobs 2`` took 189 s for AOI221_HARD_X1 and INV_X1 at both corners and 118 s for AOI221_X1 and INV_X1, so the guarded cell with INV_X1 costs 1.6 times the plain one with INV_X1, near the plan's 1.56. Its windows of at least 2 ns (doc/characterisation.rst, section Guarded cell) are part of that cost. The views took 25 s against 8 s in the run of b7d1b7f, because the recipe asks hitox.euler for its first order, which takes about 20 s of one core. The guarded-ring slice, which took 56 s in the run of b7d1b7f, is gone, and the unit tests lost those of hitox.kitdrc and gained those of the new cell, the first-order search, the drain spacing and the settling window.
 
-A second clone, of commit 156d209 (two points of AOI221_HARD_X1 added to the step test, and manuals), ended the same way in 1405 s, with 979 s of characterisation, 50 s of unit tests, 93 s of tests of build/ (51 tests) and 201 s of sign-off. Nothing in the characterised cells changed between the two commits, so the difference is the machine's, as in earlier runs, except for about 10 s of the two new step points.
+A second clone, of commit 156d209 (two points of AOI221_HARD_X1 added to the step test, and manuals), ended the same way in 1405 s, with 979 s of characterisation, 50 s of unit tests, 93 s of tests of build/ (51 tests) and 201 s of sign-off. Nothing in the characterised cells changed between the two commits, so the difference is the machine's, as in earlier runs, except for about 10 s of the two new step points. A third clone, of commit 95d5f12 (the helpers of a second reading, with every cell's GDS, LEF and CDL unchanged), ended the same way in 1586 s, with 1109 s of characterisation, 95 s of unit tests (838 tests), 83 s of tests of build/ and 198 s of sign-off, on the same machine at a slower hour.
 
 The estimate for the whole library scales the run of 32b198f:
 
