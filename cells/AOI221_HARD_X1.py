@@ -41,10 +41,11 @@ PLANNED = {
 ABOVE = ("p1", "p2")
 BELOW = ("Y",)
 
-# Metal1 levels other than the contact rows: band levels between the rings and upper-zone levels
-# above the n+ ring, in um. Levels that hold a pin are on a Metal1 track. U1 stands M1.b above the
-# contacts of the n+ ring's upper segment.
-LEVELS = {"L1": 1.68, "L2": 2.10, "L3": 2.52, "U1": 5.07, "U2": 5.46, "U3": 5.88, "U4": 6.30, "U5": 6.72}
+# Metal1 levels other than the contact rows, in um: band levels between the rings, levels inside the
+# n+ ring above the pull-up drains and levels above the ring. Levels that hold a pin are on a Metal1
+# track. U1 holds no Via1, so it is a line of M1.a, M1.b above the landings of the drains beneath.
+LEVELS = {"L1": 1.68, "L2": 2.10, "L3": 2.52, "U1": 4.675, "U2": 5.04, "U3": 5.46, "U4": 6.30, "U5": 6.72}
+THIN = ("U1",)
 
 # Metal1 from each drain node, by net, to the level it rises or drops to; a node with a Metal2 column
 # on its own contact has a landing there instead
@@ -292,14 +293,18 @@ def rings(cell, left, right, side, ties):
     cell.rect("pSD", 0, well.low, left - cut, well.high)
     cell.rect("pSD", right + cut, well.low, cell.width, well.high)
 
-    # ties: the upper segment widened downward to a contact, joined to the VDD rail
+    # Ties widen the upper segment downward to a contact. The ring's diffusion joins each one to the
+    # sides, so its Metal1 is a pad capped sideways and lengthened to M1.d, clear of the levels above
+    # and below it.
     wide = rule("cnt_a") + 2 * rule("cnt_c")
     y = snap(high - wide / 2)
+    reach = max(half + rule("m1_c1"), rule("m1_d") / rule("cnt_a") / 2)
+    reach = snap(math.ceil(reach / 0.005 - 1e-9) * 0.005)
     edges = [snap(left + side + cut)]
     for x in ties:
         cell.rect("Activ", x - wide / 2, high - wide, x + wide / 2, high)
         cell.contact(x, y)
-        cell.rect("Metal1", x - half - rule("m1_c1"), frame.rails["vdd"], x + half + rule("m1_c1"), y + half)
+        cell.rect("Metal1", x - reach, y - half, x + reach, y + half)
         edges += [snap(x - wide / 2 - cut), snap(x + wide / 2 + cut)]
     edges.append(snap(right - side - cut))
     bottom, top = snap(low + segment + cut), snap(high - segment - cut)
@@ -400,7 +405,8 @@ def wire(cell, columns, centres, nodes, shape):
             y = rows["PA"]
             cell.contact(x, y)
             if (round(x, 3), "PA") in climbed:
-                cell.rect("Metal1", x - along, y - across, x + along, y + across + pad)
+                # lengthened sideways, because U1 runs M1.b above the row
+                cell.rect("Metal1", x - along - tall / 2, y - across, x + along + tall / 2, y + across)
             else:
                 level = RISE[net]
                 cell.rect("Metal1", x - half, y - half - cap, x + half, rows[level])
@@ -459,7 +465,8 @@ def wire(cell, columns, centres, nodes, shape):
             low = min(low, centres[pin[1][0]] - along)
             high = max(high, centres[pin[1][1]] + along)
         y = rows[level]
-        box = Box(snap(low), snap(y - across), snap(high), snap(y + across))
+        thickness = rule("m1_a") / 2 if level in THIN else across
+        box = Box(snap(low), snap(y - thickness), snap(high), snap(y + thickness))
         if pin and pin[0] == level:
             cell.pin(net, box)
         elif len(points) > 1:

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, replace
 from functools import lru_cache
 
@@ -21,7 +22,7 @@ MATCHES = "AOI221_X1"
 OBSTRUCTIONS = ("Via1", "Metal2")
 # For the characteriser: the output inverter's scale, which sets the step limit, and ab_y, cd_y and
 # e_y, which go on charging after a rising Y has arrived, so rising windows are never cut short.
-DRIVE = 2.7
+DRIVE = 2.6
 INNER_STAGES = True
 
 MODE = "chapter"
@@ -52,7 +53,7 @@ STAGES = (
 )
 
 # scales of the first stages, which set pins A to E at AOI221_X1's pin capacitance
-FIRST = {"ab": 1.8, "cd": 2.05, "e": 2.07}
+FIRST = {"ab": 1.58, "cd": 1.74, "e": 2.0}
 # load of the path, in INV_X1 inputs
 LOAD = 4
 
@@ -272,8 +273,14 @@ def draw(frame):
     n_top = max(contact_centres(boxes["n"].y0, boxes["n"].y1, frame)[-1] for boxes in channels)
     spans, p_row = band_levels(frame, n_top)
 
-    # gates, contacted above the p strip
-    gate_y = snap(frame.p_activ.high + rule("cnt_e") + half)
+    # Gates are contacted on the first track whose wiring keeps M1.e above the VDD rail, over the
+    # part of the p zone that no finger of this cell reaches.
+    pitch = frame.tracks["metal1_pitch"]
+    lowest = frame.vdd_rail.high + rule("m1_e") + half + rule("m1_c1")
+    gate_y = snap(math.ceil(lowest / pitch - 1e-9) * pitch)
+    p_top = max(boxes["p"].y1 for boxes in channels)
+    if gate_y - half - rule("cnt_e") < p_top - 1e-9:
+        raise ValueError(f"{NAME}: the gate contacts at {gate_y} lie within Cnt.e of a pull-up finger")
     for x, boxes in zip(centres, channels):
         gate_column(cell, x, boxes["n"], boxes["p"], gate_y)
 

@@ -1,8 +1,10 @@
 import functools
+import math
 
 from hitox import euler, network
-from hitox.layout import (Box, Drawing, contact_centres, diffusion_contacts, drain_limit, gate_column,
-                          nearest_track, placed_columns, raised_n_low, track_above, under_strap, wiring)
+from hitox.layout import (Box, Drawing, above_rail, contact_centres, diffusion_contacts, drain_limit, gate_column,
+                          input_pin, lengthened, nearest_track, placed_columns, raised_n_low, source_limit, strap,
+                          strip, track_above, under_strap, wiring)
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -13,88 +15,60 @@ PINS = {
     "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT",
 }
 CLASS = "CORE"
-SITES = 19
+SITES = 12
 # the cell whose pull-up order the datasheet sets this one against
 REFERENCE = "AOI221_X1"
 
 EXPRESSION = "A*B + C*D + E"
 MODE = "free"
 SPLIT = ("E",)
-FOLD = 2
-FINGERS = {("n", "E1"): 1, ("n", "E2"): 1, ("p", "E1"): 1, ("p", "E2"): 1}
-ORDER = ("A", "A", "B", "E1", "C", "D", "D", "C", "E2", "B")
+# every device one finger, each E half a column of its own
+FOLD = 1
+ORDER = ("A", "E1", "D", "C", "E2", "B")
 
 PLANNED = {
-    "n": "n1 Y n1 VSS Y n2 VSS n2 Y VSS n1",
-    "p": "VDD p1 VDD p1 p2 Y p2 Y p2 p1 VDD",
+    "n": "n1 Y VSS n2 Y VSS n1",
+    "p": "VDD p1 p2 Y p2 p1 VDD",
 }
 
-# Metal1 of the diffusion nets, one point at each contact column and gate column, left to right.
-# Y joins both strips in the middle of the cell, which n1 and p1 both span, so n1 dips under the n
-# strip and Y runs under the VDD rail over the p drains of other nets. A drain under another net's
-# wire keeps one contact.
+# Metal1 between the strips, one point at each contact column and gate column, left to right. n1 joins
+# the row's two ends under the n strip, and climbs over the VSS drains on L1 across the E gates and D.
+# p1 and p2 are contacted above the VDD rail, where the E halves' fingers stand at the top of the p zone.
 WIRING = """
-POCKET  VYYYVYYYYYYYYYYYYYYYV
-PROW    VYpYVYp.q.Y.q.Y.q.pYV
-L4      .YpYYYp.qqqqqqqqqppY.
-L3      .Ypppppppppppppppp.Y.
-L2      .YYYYYYYY.mmmmm.YYYY.
-L1      ..Y.nnnnY.mnnnm.Ynnnn
-NROW    n.Y.n.SnY.mnSnm.YnS.n
-UNDER   nnnnn.SnnnnnSnnnnnS..
+PROW    ......Y......
+L2      ..YYYYYYY....
+L1      ..Ynnn..Ynnnn
+NROW    n.YnSnm.YnS.n
+UNDER   nnnn.nnnnn...
 """
-NETS = {"Y": "Y", "n": "n1", "m": "n2", "p": "p1", "q": "p2", "S": None, "V": None}
+NETS = {"Y": "Y", "n": "n1", "m": "n2", "S": None}
 
 
 def networks(frame):
-    """Sized and folded pull-down and pull-up networks of the arrangement, E in two halves."""
+    """Sized pull-down and pull-up networks of the arrangement, E in two halves, one finger a device."""
     best = arrangement()
     return [network.size(pull, frame.unit, frame.mu) for pull in (best.pull_down, best.pull_up)]
 
 
 def devices(frame):
-    # one device a transistor at its full width; both halves of E take their gate from pin E
+    # both halves of E take their gate from pin E
     return network_devices(networks(frame), frame)
 
 
 @functools.lru_cache(maxsize=None)
 def arrangement():
-    best = euler.search(EXPRESSION, MODE, fold=FOLD, fingers=FINGERS, split=SPLIT).best
+    best = euler.search(EXPRESSION, MODE, fold=FOLD, split=SPLIT).best
     if best.order != ORDER:
         raise ValueError(f"{NAME}: hitox.euler ranks {' '.join(best.order)} first, "
                          f"but the cell is drawn for {' '.join(ORDER)}")
     return best
 
 
-def levels(frame, n_low, n_high):
-    """Heights of the wiring levels and of the contact rows of both strips."""
-    rule = frame.rule
-    vdd_low = frame.vdd_rail.low
-    half = rule("cnt_a") / 2
-    spans = {"UNDER": under_strap(frame)}
-    n_row = contact_centres(n_low, n_high, frame)[-1]
-    floor = n_row + half + rule("m1_c1") + rule("m1_b")
-    spans["L1"] = (snap(floor), snap(floor + rule("m1_a")))
-    output = track_above(frame, spans["L1"][1] + rule("m1_b"))
-    spans["L2"] = (snap(output - rule("m1_a") / 2), snap(output + rule("m1_a") / 2))
-    via_half = rule("v1_a") / 2 + rule("v1_c")
-    floor = output + via_half + rule("m1_b")
-    spans["L3"] = (snap(floor), snap(floor + rule("m1_a")))
-    floor = spans["L3"][1] + rule("m1_b")
-    spans["L4"] = (snap(floor), snap(floor + rule("m1_a")))
-    spans["POCKET"] = (snap(vdd_low - rule("m1_e") - rule("m1_a")), snap(vdd_low - rule("m1_e")))
-    short_top = snap(spans["POCKET"][0] - rule("m1_b") - rule("m1_c1") + rule("cnt_c"))
-    p_row = contact_centres(frame.p_activ.low, short_top, frame)[0]
-    if p_row - half - rule("m1_c1") < spans["L4"][1] + rule("m1_b") - 1e-9:
-        raise ValueError(f"{NAME}: the lowest pull-up contacts crowd the wiring level under them")
-    rows = {"NROW": n_row, "PROW": p_row}
-    return spans, rows, short_top, output, via_half
-
-
 def draw(frame):
     cell = Drawing(frame, NAME, SITES)
     cell.standard_frame()
     rule = frame.rule
+    half = rule("cnt_a") / 2
     best = arrangement()
     columns = best.columns
 
@@ -107,85 +81,111 @@ def draw(frame):
         grid += [snap(x - offset), x]
     grid.append(snap(centres[-1] + offset))
 
-    # heights
+    # Strips: the n strip raised over the n1 strap, the E halves' pull-ups at the top of the p zone so
+    # that p1 and p2 can be contacted above the rail.
     widths = {kind: network.finger_widths(pull) for kind, pull in zip("np", networks(frame))}
-    vss_top = frame.rail_span(frame.rails["vss"][0]).high
-    vdd_low = frame.vdd_rail.low
     n_low = raised_n_low(frame)
-    n_high = snap(n_low + max(widths["n"].values()))
-    spans, rows, short_top, output, via_half = levels(frame, n_low, n_high)
     p_low = frame.p_activ.low
     p_high = snap(p_low + max(widths["p"].values()))
+    spans = {"n": [], "p": []}
+    for column in columns:
+        spans["n"].append((n_low, snap(n_low + widths["n"][column.n[0]])))
+        width = widths["p"][column.p[0]]
+        spans["p"].append((snap(p_high - width), p_high) if column.gate.startswith("E") else (p_low, snap(p_low + width)))
+    n_nodes = strip(cell, columns, centres, steps, "n", spans["n"])
+    p_nodes = strip(cell, columns, centres, steps, "p", spans["p"])
+    for kind, found in (("n", n_nodes), ("p", p_nodes)):
+        if [net for _, net, _, _ in found] != PLANNED[kind].split():
+            raise ValueError(f"{NAME}: the {kind} nodes are not those the wiring is drawn for")
 
-    # diffusion
-    lows = {"n": n_low, "p": p_low}
-    channels = []
-    for column, x in zip(columns, centres):
-        boxes = {}
-        for kind in ("n", "p"):
-            finger = getattr(column, kind)
-            width = widths[kind][finger[0]]
-            boxes[kind] = cell.rect("Activ", x - offset - end, lows[kind], x + offset + end, lows[kind] + width)
-        channels.append(boxes)
+    # gates, contacted above the p zone
+    gate_y = snap(frame.p_activ.high + rule("cnt_e") + half)
+    for x, n_span, p_span in zip(centres, spans["n"], spans["p"]):
+        gate_column(cell, x, Box(x - offset, n_span[0], x + offset, n_span[1]),
+                    Box(x - offset, p_span[0], x + offset, p_span[1]), gate_y)
 
-    # gates
-    gate_y = snap(frame.p_activ.high + rule("cnt_e") + rule("cnt_a") / 2)
-    for x, boxes in zip(centres, channels):
-        gate_column(cell, x, boxes["n"], boxes["p"], gate_y)
-
-    # wiring, then the contacts it reaches
-    points, runs = wiring(cell, WIRING, NETS, grid, spans, rows)
+    # levels between the strips
+    n_row = max(contact_centres(low, high, frame)[-1] for _, _, low, high in n_nodes)
+    level_spans = {"UNDER": under_strap(frame)}
+    floor = n_row + half + rule("m1_c1") + rule("m1_b")
+    level_spans["L1"] = (snap(floor), snap(floor + rule("m1_a")))
+    output = track_above(frame, level_spans["L1"][1] + rule("m1_b"))
+    via_half = rule("v1_a") / 2 + rule("v1_c")
+    level_spans["L2"] = (snap(output - via_half), snap(output + via_half))
+    p_row = contact_centres(p_low, drain_limit(frame), frame)[0]
+    if p_row - half - rule("m1_c1") < level_spans["L2"][1] + rule("m1_b") - 1e-9:
+        raise ValueError(f"{NAME}: the lowest pull-up contacts crowd the wiring level under them")
+    points, runs = wiring(cell, WIRING, NETS, grid, level_spans, {"NROW": n_row, "PROW": p_row})
     names = [line.split()[0] for line in reversed(WIRING.strip().splitlines())]
-    level = {name: index for index, name in enumerate(names)}
-    for kind, row in (("n", "NROW"), ("p", "PROW")):
-        nets = PLANNED[kind].split()
-        for index, net in enumerate(nets):
-            drawn = points.get((2 * index, level[row]))
-            if drawn != (None if net in ("VDD", "VSS") else net):
-                raise ValueError(f"{NAME}: node {index} of the {kind} strip is {net}, the wiring has {drawn}")
-    for x, net in zip(grid[::2], PLANNED["n"].split()):
-        diffusion_contacts(cell, x, n_low, n_high, reach=vss_top if net == "VSS" else None)
-    for index, (x, net) in enumerate(zip(grid[::2], PLANNED["p"].split())):
+    row = names.index("NROW")
+    for index, (_, net, _, _) in enumerate(p_nodes):
+        drawn = points.get((2 * index, names.index("PROW")))
+        if drawn != (net if net == "Y" else None):
+            raise ValueError(f"{NAME}: node {index} of the p strip is {net}, the wiring has {drawn}")
+
+    # n contacts, each node as the picture has it
+    vss_top = frame.rail_span(frame.rails["vss"][0]).high
+    for index, (x, net, low, high) in enumerate(n_nodes):
+        drawn = points.get((2 * index, row))
+        if drawn != (None if net == "VSS" else net):
+            raise ValueError(f"{NAME}: node {index} of the n strip is {net}, the wiring has {drawn}")
+        metal = diffusion_contacts(cell, x, low, high, reach=vss_top if net == "VSS" else None)
+        if net == "n2":
+            cell.box("Metal1", lengthened(frame, metal))
+
+    # p contacts: sources under the rail, Y below it, p2 and p1 above it on two tracks, p2's
+    # contacts kept M1.b below the p1 wire that crosses them
+    p2_track = track_above(frame, above_rail(frame) + rule("cnt_c") + rule("cnt_a") - half)
+    p2_wire = (snap(p2_track - rule("m1_a") / 2), snap(p2_track + rule("m1_a") / 2))
+    p1_track = track_above(frame, p2_wire[1] + 2 * rule("m1_b") + rule("cnt_a"))
+    p1_wire = (snap(p1_track - rule("m1_a") / 2), snap(p1_track + rule("m1_a") / 2))
+    p2_top = snap(p1_wire[0] - rule("m1_b") - rule("m1_c1") + rule("cnt_c"))
+    xs = {}
+    for x, net, low, high in p_nodes:
         if net == "VDD":
-            diffusion_contacts(cell, x, p_low, p_high, reach=vdd_low)
-        elif points.get((2 * index, level["POCKET"]), net) == net:
-            diffusion_contacts(cell, x, p_low, drain_limit(frame))
+            diffusion_contacts(cell, x, low, min(high, source_limit(frame)), reach=frame.vdd_rail.low)
+        elif net == "Y":
+            diffusion_contacts(cell, x, low, min(high, drain_limit(frame)))
+        elif net == "p1":
+            diffusion_contacts(cell, x, max(low, above_rail(frame)), high, reach=p1_wire[0])
         else:
-            diffusion_contacts(cell, x, p_low, short_top)
+            diffusion_contacts(cell, x, max(low, above_rail(frame)), min(high, p2_top), reach=p2_wire[1])
+        xs.setdefault(net, []).append(x)
+    strap(cell, xs["p1"], *p1_wire)
+    strap(cell, xs["p2"], *p2_wire)
 
     # output pin on the Y run of L2
     pins = [box for name, box in runs["Y"] if name == "L2"]
     widest = max(pins, key=lambda box: box.x1 - box.x0)
     cell.pin("Y", Box(widest.x0, snap(output - via_half), widest.x1, snap(output + via_half)))
 
-    # inputs, each on a track above every input whose columns it spans
-    half = rule("cnt_a") / 2
-    landing = half + rule("m1_c1")
+    # inputs: a pin of one gate column on both tracks above its contact, E's two columns joined on the
+    # upper track over the pins between them, which keep the lower one
     pin_of = {transistor.gate: transistor.pin for pull in (best.pull_down, best.pull_up) for transistor in pull}
     places = {}
     for index, gate in enumerate(best.order):
-        places.setdefault(pin_of[gate], []).append(index)
+        places.setdefault(pin_of[gate], []).append(centres[index])
     low_track = nearest_track(frame, gate_y)
-    pitch = frame.tracks["metal1_pitch"]
-
-    def depth(pin):
-        inside = [other for other in places if other != pin
-                  and min(places[pin]) < min(places[other]) and max(places[other]) < max(places[pin])]
-        return 1 + max(map(depth, inside)) if inside else 0
-
-    for pin, indices in places.items():
-        xs = [centres[index] for index in indices]
-        track = snap(low_track + depth(pin) * pitch)
-        if depth(pin):
-            for x in xs:
-                cell.rect("Metal1", x - half, gate_y - half - rule("m1_c1"), x + half, track + via_half)
-            bar = Box(snap(min(xs) - half), snap(track - via_half), snap(max(xs) + half), snap(track + via_half))
-        else:
-            bar = Box(snap(min(xs) - landing), snap(track - via_half), snap(max(xs) + landing),
-                      snap(track + via_half))
-            if bar.y0 > gate_y - half + 1e-9 or bar.y1 < gate_y + half - 1e-9:
-                raise ValueError(f"{NAME}: the pin of {pin} does not cover its gate contacts")
+    high_track = snap(low_track + frame.tracks["metal1_pitch"])
+    landing = via_half + rule("v1_c1") - rule("v1_c")
+    spanned = [x for xs_of in places.values() if len(xs_of) > 1 for x in xs_of]
+    for pin, found in places.items():
         if pin not in PINS:
             raise ValueError(f"{NAME}: gate {pin} is not a pin")
-        cell.pin(pin, bar)
+        if len(found) > 1:
+            for x in found:
+                cell.rect("Metal1", x - half, gate_y - half - rule("m1_c1"), x + half, high_track + via_half)
+            cell.pin(pin, Box(snap(min(found) - half), snap(high_track - via_half), snap(max(found) + half),
+                              snap(high_track + via_half)))
+        elif min(spanned) < found[0] < max(spanned):
+            # lengthened downward, over the p zone, to M1.d
+            x, top = found[0], snap(low_track + via_half)
+            bottom = min(gate_y - half - rule("m1_c1"), top - rule("m1_d") / (2 * landing))
+            box = Box(snap(x - landing), snap(math.floor(bottom / 0.005 + 1e-9) * 0.005), snap(x + landing), top)
+            cell.pin(pin, box)
+            cell.reach_track(box, low_track)
+        else:
+            box = input_pin(frame, found[0], gate_y)
+            cell.pin(pin, box)
+            cell.reach_track(box, high_track)
     return cell

@@ -1,6 +1,4 @@
-import math
-
-from hitox.layout import Box, Drawing, diffusion_contacts, drain_limit, gate_column, single_column
+from hitox.layout import Box, Drawing, diffusion_contacts, drain_limit, gate_column, input_pin, single_column
 from hitox.schematic import Device
 from hitox.template import snap
 
@@ -17,16 +15,6 @@ def devices(frame):
         Device("MN", "n", "Y", "A", "VSS", "VSS", frame.unit, lengths["length_n"]),
         Device("MP", "p", "Y", "A", "VDD", "VDD", snap(frame.mu * frame.unit), lengths["length_p"]),
     ]
-
-
-def input_pin(frame, x, contact_y):
-    """Metal1 over the gate contact that holds a Via1 on the first two Metal1 tracks from the contact's bottom up."""
-    rule, pitch = frame.rule, frame.tracks["metal1_pitch"]
-    half_via = rule("v1_a") / 2
-    low_track = math.ceil((contact_y - rule("cnt_a") / 2) / pitch - 1e-9) * pitch
-    half_width = half_via + rule("v1_c1")
-    return Box(snap(x - half_width), snap(low_track - half_via - rule("v1_c1")),
-               snap(x + half_width), snap(low_track + pitch + half_via + rule("v1_c1")))
 
 
 def draw(frame):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when a guarded-ring slice was run through the kit's DRC deck before AOI221_HARD_X1 was drawn, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.1 to R3.5 from a third review of the plan, row H1 from sign-off's drc of the drawn AOI221_HARD_X1, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, and row N1 from the survey of AOI221_NAND_X1's arcs against such transients.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when a guarded-ring slice was run through the kit's DRC deck before AOI221_HARD_X1 was drawn, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.1 to R3.5 from a third review of the plan, row H1 from sign-off's drc of the drawn AOI221_HARD_X1, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, row N1 from the survey of AOI221_NAND_X1's arcs against such transients, and rows R5.1 and R5.3 from a fifth review of the built library and of the plan as changed by it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ This table follows every fault that was found in the plan before or while it was
    * - 3
      - With the NWell band at 3.78 ± 2.05 um no legal nMOS fits inside the guard rings of AOI221_HARD_X1, and straight poly from n to p crosses the ring segments.
      - high
-     - Frame sized from the hardest cell, with separate poly bars inside each ring, joined on Metal2 (row R3.1). The band is now 3.78 ± 1.68 um (row R2.1).
+     - Frame sized from the hardest cell, with separate poly bars inside each ring, joined on Metal2 (row R3.1). The band's lower edge is 2.10 (row R2.1) and its upper edge 6.66 (row R5.3).
      - tests/test_template.py (test_first_plan_well_leaves_no_ringed_nmos and the ring budget cases), sign-off's drc and lvs of the drawn AOI221_HARD_X1, and tests/test_aoi221_hard.py (each ring closed round its devices, every gate a straight bar inside one ring, fingers of 0.30 and 0.77 inside their zones).
    * - 4
      - Halving E for AOI221_SPLIT_X1 gives nMOS halves below the 0.30 um model range, where ngspice gives no warning.
@@ -36,12 +36,12 @@ This table follows every fault that was found in the plan before or while it was
      - In the free mode AOI221 has no break with E in the middle of the pull-up chain, so AOI221_X1 would lose its break and the split would be credited with the move's gain.
      - medium
      - The ordering mode is an explicit input of every recipe.
-     - tests/test_euler.py: the chapter's mode keeps one break for AOI221 in every order, split or not, unfolded, folded by two and with the plan's folding of AOI221_X1 (test_planned_aoi221_x1_folding_has_exactly_one_break), while the free mode has none. tests/test_aoi221.py reads the drawn AOI221_X1 and finds exactly one break, at the boundary between its fourth and fifth columns where the tool puts it, and ``MODE = "chapter"`` stands in the recipe.
+     - tests/test_euler.py: the chapter's mode keeps one break for AOI221 in every order, split or not, unfolded, folded by two and with the first frame's folding of AOI221_X1 (test_first_frame_aoi221_x1_folding_has_exactly_one_break), while the free mode has none. tests/test_aoi221.py reads the drawn AOI221_X1, now unfolded, and finds exactly one break, in the p strip between its second and third columns where the tool puts it, and ``MODE = "chapter"`` stands in the recipe.
    * - 6
      - The equal-delay pMOS width depends on the input edge, and the first frame had 0.01 um of margin in the p zone.
      - medium
-     - mu is measured in a chain of five inverters, each loaded by four copies. The measured mu is 3.422 at tt (doc/mu.rst), above the 2.6 that the plan expected, and the frame holds the folded pull-up up to mu = 4.71.
-     - The mu bench in sign-off (row mu_within_frame at both corners), tests/test_mu.py, and tests/test_template.py (test_plain_p_zone_limit_on_mu at 4.71 and 4.72).
+     - mu is measured in a chain of five inverters, each loaded by four copies. The measured mu is 3.422 at tt (doc/mu.rst), above the 2.6 that the plan expected, and the frame holds the pull-up of a stack of three in one finger up to mu = 3.69 (row R5.1).
+     - The mu bench in sign-off (row mu_within_frame at both corners), tests/test_mu.py, and tests/test_template.py (test_plain_p_zone_limit_on_mu at 3.69 and 3.695).
    * - 7
      - filler_placement fails with DPL-0002 on the CoreSite rows that ``-additional_sites`` keeps, and tapcell's checkerboard leaves a pMOS 39.8 um from its tie.
      - high
@@ -51,12 +51,12 @@ This table follows every fault that was found in the plan before or while it was
      - Node spacing as the least distance between drain diffusions of different nets always equals the gate length, so it cannot show the hardened layout.
      - medium
      - Spacing is measured across field oxide or a break, and pairs facing each other across one channel are listed apart.
-     - hitox.spacing and tests/test_spacing.py (a pair across one gate is left out and listed apart, one off the channel is counted, the least of two pairs in both orders, missing, garbled and unlabelled layouts fail), and its figures from the built GDS: 0.21 for AOI221_X1 and 0.95 for AOI221_HARD_X1 (doc/cells.rst). The study's table of every variant is not built yet (plan:study:node_spacing).
+     - hitox.spacing and tests/test_spacing.py (a pair across one gate is left out and listed apart, one off the channel is counted, the least of two pairs in both orders, missing, garbled and unlabelled layouts fail), and its figures from the built GDS: 0.975 for AOI221_X1 on the raised band (0.21 on the first frame) and 0.95 for AOI221_HARD_X1, still drawn for the first frame, which is below AOI221_X1 now and held as a listed miss (doc/cells.rst, pending row plan:review:hard_drain_spacing). The study's table of every variant is not built yet (plan:study:node_spacing).
    * - R2.1
      - With the band at 3.78 ± 1.55 um, the lowest drain contact of a pull-up inside the n+ ring has its Metal1 0.07 um below the VDD rail, where M1.b needs 0.18, and a Metal1-only cell has no other way out. The budget test passed, because it only asked whether a 0.30 um finger fits.
      - high
-     - The ring inequality now includes the drain contact's Metal1 clearance from the VDD rail and the gate contacts' clearance from each ring (Cnt.e). They hold together only for a half height of 1.66 to 1.69 um, and 1.68 was taken (doc/template.rst).
-     - tests/test_template.py (half height 1.65 fails and 1.66 passes on the rail clearance, 1.69 passes and 1.70 fails on the guarded n zone, 1.55 fails), the sign-off fault first_plan_well, which plants 1.55 in a copy and must be caught by the budget test, and sign-off's drc of the drawn AOI221_HARD_X1, whose Y drain contacts below the channel keep their Metal1 0.185 below the VDD rail. Before the cell was drawn, a guarded slice drawn at 1.55 failed the kit's deck on M1.b and pSD.i1.
+     - The ring inequality now includes the drain contact's Metal1 clearance from the VDD rail and the gate contacts' clearance from each ring (Cnt.e). They hold together only for a lower edge of 2.09 to 2.12 um, and 2.10 was taken (doc/template.rst).
+     - tests/test_template.py (a lower edge of 2.13 fails and 2.12 passes on the rail clearance, 2.09 passes and 2.08 fails on the guarded n zone, the first plan's 2.23 fails), the sign-off fault first_plan_well, which plants the first plan's band of 2.23 to 5.33 in a copy and must be caught by the budget test, and sign-off's drc of the drawn AOI221_HARD_X1, whose Y drain contacts below the channel keep their Metal1 0.185 below the VDD rail. Before the cell was drawn, a guarded slice drawn at 1.55 failed the kit's deck on M1.b and pSD.i1.
    * - S1
      - A pSD strip outside the n+ ring along a 0.15 um segment stands 0.21 um from the pSD inside the ring, less than pSD.b (0.31 um).
      - medium
@@ -116,7 +116,7 @@ This table follows every fault that was found in the plan before or while it was
      - Comparing only AOI221_X1 and AOI221_SPLIT_X1 credits the move of E to the split. With E in the middle, E's fall delay grows because C‖D keep p2 and its pull-up diffusions on Y, while the second pull-down finger shortens it, so the two effects pull in opposite directions.
      - high
      - A third point, E moved and whole, is derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's two pull-down halves. The move is read as that point against AOI221_X1 and the split as AOI221_SPLIT_X1 against that point.
-     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 205.0 to 354.0 ps and the split shortens it to 182.3 ps (``make study`` on the sources of commit 2bb162e). The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
+     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 204.6 to 319.7 ps and the split shortens it to 165.5 ps (``python -m hitox.study gain`` on the raised band's sources; 205.0, 354.0 and 182.3 ps on the first frame). The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
    * - S4.1
      - Against every transient at a 0.25 ps step, the step limit of a tenth of the ramp or 4 ps a unit load, with ngspice's default tolerances, was 0.71% off in transition (AOI221_X1's E with the other inputs low, input fall, 0.4 ns, four loads) and 0.82% in supply charge at tt (1.12% at ss), beyond the characteriser's goals of 0.5% and 1%. ngspice's default chgtol of 1e-14 C is larger than any charge in these cells.
      - medium
@@ -132,3 +132,13 @@ This table follows every fault that was found in the plan before or while it was
      - medium
      - The step limit is 3 ps a load over the output's drive (``DRIVE`` in the recipe), and a cell whose recipe sets ``INNER_STAGES`` runs every window whole. The worst figures are 0.12, 0.55 and 0.04 of the delay, transition and energy goals (doc/characterisation.rst, section Staged cells), for 1.6 times the characterisation time of AOI221_NAND_X1.
      - tests/test_step_built.py (AOI221_NAND_X1's four worst transitions and the two points where the first rules missed most, in CI) and its survey, and tests/test_char.py and tests/test_char_limits.py (the step limit over the drive, whole windows and the DRIVE range).
+   * - R5.1
+     - The first frame, symmetric about the VDD rail (2.10 to 5.46), left a p zone of 2.12, so each 3.08 um pull-up of a stack of three took two fingers and the single-stage AOI221 cells drew ten gate columns for five inputs, with the 2.7 um above the p zone holding only gate contacts and pins. AOI221_X1 was 72.6 um2, and at the fifth review's load 1.70 times the area times worst delay of the public thick-oxide port of the kit's a221oi_1, which draws its pull-ups as one finger on a 7.14 um row (41.1 um2).
+     - high
+     - The NWell band keeps its lower edge at 2.10 and rises to 6.66 (row R5.3). The p zone is 3.32 um, every single-stage pull-up is one finger up to mu = 3.69, and the guarded p zone gains 1.20 um, to 2.15. AOI221_X1 is 11 sites (39.9 um2) and AOI221_SPLIT_X1 12 (43.5 um2), against 20 and 19 on the first frame (doc/cells.rst).
+     - tests/test_template.py (test_plain_p_zone_holds_a_stack_of_three_in_one_finger, and test_plain_p_zone_limit_on_mu: mu = 3.69 fits and 3.695, one 5 nm step of finger width past the zone, fails), tests/test_aoi221.py and tests/test_aoi221_split.py (every device one finger, widths of 11 and 12 sites, every pull-up across the VDD rail), and sign-off's drc, lvs and abutment of every cell on the new frame. AOI221_HARD_X1 and AOI221_NAND_X1 are still drawn with their first fingers, and their redraw is the next issue.
+   * - R5.3
+     - A first raise of the band to 6.79, the NW.f1 limit to the ptap under the upper VSS rail, fails because rows alternate upright and flipped in OpenROAD and in sign-off's abutment array, so two rows meet along their upper rail with bands 1.54 um apart, and in the abutment array each row's well hangs on a VDD rail of its own, another net to the kit's deck. Sign-off's abutment check of INV_X1, TAP and FILL1 drawn at 6.79 and at 6.67 reported NW.b1 (1.80 um) at y = 7.56, and at 6.79 INV_X1's pin on the track at 7.14 broke M1.b and Cnt.h.
+     - high
+     - The upper edge is 7.56 − 1.80/2 = 6.66: p zone 3.32 um, guarded gain 1.20 um, pin tracks 6.30 and 6.72 above the gate contacts, and Metal1 over the fingers on 4.62 to 5.88.
+     - tests/test_template.py (test_upper_edge_keeps_nw_b1_at_limit at 6.66, test_upper_edge_one_step_past_nw_b1_fails at 6.665, and test_first_fix_edge_fails_nw_b1 at 6.79), and sign-off's abutment check of every cell at 6.66. Scratch copies of the working tree with INV_X1, TAP and FILL1 drawn at 6.67 and at 6.79 failed sign-off's abutment check on NW.b1 at y = 7.56, and at 6.79 its drc also failed INV_X1 on M1.b, Cnt.h and M1.c at the gate contact and pin, as the review found.

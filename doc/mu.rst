@@ -195,8 +195,8 @@ the chain. Two rows of the project's configuration read its figures.
      - Reason
    * - mu_within_frame
      - mu.mu
-     - at most 4.71
-     - the plain p zone holds AOI221's pull-up, 3 * mu * u, in two fingers
+     - at most 3.69
+     - the plain p zone holds AOI221's pull-up, 3 * mu * u, in one finger
    * - inv_skew
      - mu.drawn_skew_pct
      - -10 to 10 %

@@ -91,14 +91,14 @@ Command line
 
 The listing of every order grows with the folding. With four fingers a pull-up, AOI221_HARD_X1's folding, the search for the least cost alone took 545 s and the listing did not end within 300 s, both with the code of commit 7d94e8c. ``--first`` (``hitox.euler.first``) finds the same first order in about 20 s of one core at commit 32b198f. It first finds the least breaks and then the least contacts on Y as the least budgets within which the columns can still be completed, dropping every move that exceeds them and every state whose remaining Y finger ends need more contacts than are left (one contact serves two ends). It then builds the order one column at a time, taking the earliest input that still fits both budgets from any state reached so far. tests/test_euler.py checks that it gives search's first order, breaks, contacts and columns for six expressions and foldings.
 
-For example, the folding of AOI221_X1 in the plan (every pull-up in two fingers, the A to D pull-downs in two fingers, E's pull-down in one) is searched with::
+For example, the folding of AOI221_X1 on the first frame (every pull-up in two fingers, the A to D pull-downs in two fingers, E's pull-down in one) is searched with::
 
    python -m hitox.euler "A*B + C*D + E" --mode chapter --fold 2 --fingers n:E=1
 
 Results
 -------
 
-Every figure below was printed by ``python -m hitox.euler`` with the expression and options of its row, at commit 4ab9d03, and the same figures were printed again at commit 11714f3 with ``--jobs 2``. "Orders" counts the orders that reach the least, and "First order" is the best ranked of them. "Plan folding" is ``--fold 2 --fingers n:E=1`` for AOI221 and ``--fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1`` for the split AOI221, which is AOI221_SPLIT_X1's folding in the plan.
+Every figure below was printed by ``python -m hitox.euler`` with the expression and options of its row, at commit 4ab9d03, and the same figures were printed again at commit 11714f3 with ``--jobs 2``. "Orders" counts the orders that reach the least, and "First order" is the best ranked of them. "Plan folding" is ``--fold 2 --fingers n:E=1`` for AOI221 and ``--fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1`` for the split AOI221, which was AOI221_SPLIT_X1's folding on the first frame (doc/template.rst). Both single-stage cells are now drawn unfolded.
 
 .. list-table::
    :header-rows: 1
@@ -238,21 +238,21 @@ Beyond the chapter
 
 The chapter's remedies for the AOI221 break are to accept it, to split a transistor or to rewrite the expression. The free mode shows that moving E to the middle of the pull-up chain (VDD, A‖B, E, C‖D, Y) removes the break by itself, with the order A, B, E, C, D. Splitting E adds nothing once E is moved: of the 24 network pairs of the split AOI221, every pair with E at either end of the pull-up chain keeps one break and every pair with E in the middle has none, as ``test_split_alone_leaves_one_break_with_e_at_either_end`` of ``tests/test_euler.py`` checks for each pair. The order A, B, E1, C, D, E2 is among those with none (``python -m hitox.euler "A*B + C*D + E" --mode free --split E --order "A B E1 C D E2"`` at commit 11714f3). Folding by two keeps every count.
 
-The plan's folding of AOI221_X1 goes further than the plan expected. The plan held that an unsplit E in the middle of the folded pull-up chain leaves a column with no pull-down finger in mid-row, so that only the split removes the break. The search finds the order A, B, B, A, E, D, C, C, D, E with no break: E's two pull-up fingers both join p1 and p2, so one of them can close the p strip at the row's end, and the E column without a pull-down finger stands at that end.
+The first frame's folding of AOI221_X1 went further than the plan expected. The plan held that an unsplit E in the middle of the folded pull-up chain leaves a column with no pull-down finger in mid-row, so that only the split removes the break. The search finds the order A, B, B, A, E, D, C, C, D, E with no break: E's two pull-up fingers both join p1 and p2, so one of them can close the p strip at the row's end, and the E column without a pull-down finger stands at that end.
 
-The table gives the least break count of AOI221 in both modes, with E whole and split, on the unfolded networks and with the cells' folding. The chapter's mode keeps E at the output end of the pull-up chain, and the free mode's first order puts E in the middle. The counts differ only by mode, so moving E removes the break and the split removes none by itself, unfolded or folded. What AOI221_SPLIT_X1 adds over a moved, whole E is its second pull-down finger, whose effect doc/cells.rst gives from measurements.
+The table gives the least break count of AOI221 in both modes, with E whole and split, on the unfolded networks, which the cells now draw, and with the first frame's folding of the cells. The chapter's mode keeps E at the output end of the pull-up chain, and the free mode's first order puts E in the middle. The counts differ only by mode, so moving E removes the break and the split removes none by itself, unfolded or folded. What AOI221_SPLIT_X1 adds over a moved, whole E is its second pull-down finger, whose effect doc/cells.rst gives from measurements.
 
 ======  ========  ==========  ======  ======================  ======
 E       Folding   Mode        Breaks  First order             Orders
 ======  ========  ==========  ======  ======================  ======
 whole   none      chapter     1       A B D C E               36
 whole   none      free        0       A B E C D               8
-whole   cells'    chapter     1       A A B B C D D C E E     386
-whole   cells'    free        0       A B B A E D C C D E     16
+whole   first     chapter     1       A A B B C D D C E E     386
+whole   first     free        0       A B B A E D C C D E     16
 split   none      chapter     1       A C D B E1 E2           88
 split   none      free        0       A E1 D C E2 B           48
-split   cells'    chapter     1       A A B B C C D E1 E2 D   752
-split   cells'    free        0       A A B E1 C D D C E2 B   80
+split   first     chapter     1       A A B B C C D E1 E2 D   752
+split   first     free        0       A A B E1 C D D C E2 B   80
 ======  ========  ==========  ======  ======================  ======
 
 Each row was printed by ``python -m hitox.euler "A*B + C*D + E" --mode MODE --jobs 2`` with the options of its E and folding, on the sources of commit 837d9fd:
@@ -261,13 +261,13 @@ Each row was printed by ``python -m hitox.euler "A*B + C*D + E" --mode MODE --jo
 E and folding   Options
 ==============  ==========================================================================================
 whole, none     none
-whole, cells'   ``--fold 2 --fingers n:E=1`` (AOI221_X1)
+whole, first    ``--fold 2 --fingers n:E=1`` (AOI221_X1 on the first frame)
 split, none     ``--split E``
-split, cells'   ``--split E --fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1``
-                (AOI221_SPLIT_X1)
+split, first    ``--split E --fold 2 --fingers n:E1=1 --fingers n:E2=1 --fingers p:E1=1 --fingers p:E2=1``
+                (AOI221_SPLIT_X1 on the first frame)
 ==============  ==========================================================================================
 
-``tests/test_euler.py`` holds the same eight counts as tests, and ``tests/test_aoi221_split.py`` checks that AOI221_SPLIT_X1's recipe takes the last row's first order.
+``tests/test_euler.py`` holds the same eight counts as tests, and ``tests/test_aoi221_split.py`` checks that AOI221_SPLIT_X1's recipe takes the first order of the row with E split, unfolded, in the free mode. AOI221_X1's recipe takes the first order of the row with E whole, unfolded, in the chapter's mode.
 
 Tests
 -----

@@ -34,7 +34,7 @@ tap_supply_current   tap_supply.supply_pa ≤ 1 pA     benches/tap_supply.sp, th
                                                      so it reads zero.
 fill_supply_current  fill_supply.supply_pa ≤ 1 pA    benches/fill_supply.sp, the stated bench of
                                                      FILL1, which has no device, so it reads zero.
-mu_within_frame      mu.mu ≤ 4.71                    ``python -m hitox.mu`` on the extracted INV_X1
+mu_within_frame      mu.mu ≤ 3.69                    ``python -m hitox.mu`` on the extracted INV_X1
 inv_skew             mu.drawn_skew_pct, -10 to       the same run (doc/mu.rst)
                      10 %
 ===================  ==============================  =================================================
@@ -42,20 +42,20 @@ inv_skew             mu.drawn_skew_pct, -10 to       the same run (doc/mu.rst)
 Rebuilt views and faults
 ------------------------
 
-The rebuilt check compares cdl/*.cdl, lef/*.lef, lib/*.lib, verilog/hitox33.v, tech/mu.toml and doc/split_gain.rst with the files that the same run rebuilt in build/, the Liberty figures within 1% or 0.5 ps. ``make update-views`` copies them over after a change.
+The rebuilt check compares ``cdl/*.cdl``, ``lef/*.lef``, ``lib/*.lib``, verilog/hitox33.v, tech/mu.toml and doc/split_gain.rst with the files that the same run rebuilt in build/, the Liberty figures within 1% or 0.5 ps. ``make update-views`` copies them over after a change.
 
 =================  ===========================================  =====================================
 Fault              Planted                                      Caught by
 =================  ===========================================  =====================================
 first_plan_well    tests/faults/first_plan_well.patch sets the  tests/test_template.py, which must
-                   NWell half height back to 1.55 um            report a drain contact too close to
-                                                                the VDD rail
+                   NWell band back to the first plan's 2.23     report a drain contact too close to
+                   to 5.33 um                                   the VDD rail
 swap_a_e           tests/faults/swap_a_e.patch swaps A and E    lvs: the subcircuit line's port order
                    in the subcircuit line of                    differs from the LEF's pins
                    cdl/AOI221_X1.cdl, the body unchanged
-cut_cd_node        tests/faults/cut_cd_node.patch leaves out    lvs: seven nMOS in the layout against
-                   the Metal1 strap that joins the inner node   five in the schematic, 13 nets against
-                   n2 of the C·D stack in the AOI221_X1 recipe  12
+cut_cd_node        tests/faults/cut_cd_node.patch cuts the n2   lvs: 13 nets in the layout against 12
+                   diffusion that the D and C pull-downs of     in the schematic, the two halves of n2
+                   the AOI221_X1 recipe share by an Act.b gap   unmatched
 =================  ===========================================  =====================================
 
 Each fault runs in a copy of the project. swap_a_e is caught by lvs alone, not only by the rebuilt check, and cut_cd_node is planted in the recipe and rebuilt with ``make views`` before the check.

@@ -73,6 +73,17 @@ class Drawing:
         self.box("Metal1.pin", box)
         self.component.add_label(net, position=(snap(box.cx), snap(box.cy)), layer=layer("Metal1.text"))
 
+    def reach_track(self, box, track_y):
+        """Widen a pin's Metal1 to the nearest Metal2 track, where a Via1 on the Metal1 track at track_y
+        then lands; nothing is drawn where the box holds a landing already."""
+        tab = track_tab(self.frame, box, track_y)
+        if tab is not None:
+            if tab.x0 < -1e-9 or tab.x1 > self.width + 1e-9:
+                raise ValueError(f"{self.name}: the Metal2 track nearest the pin at x = {box.cx:.3f} lies outside the cell")
+            self.box("Metal1", tab)
+            self.box("Metal1.pin", tab)
+        return tab
+
     def contact(self, x, y):
         half = self.frame.rule("cnt_a") / 2
         return self.rect("Cont", x - half, y - half, x + half, y + half)
@@ -189,6 +200,53 @@ def drain_limit(frame):
     return snap(frame.vdd_rail.low - frame.rule("m1_b") - frame.rule("m1_c1") + frame.rule("cnt_c"))
 
 
+def source_limit(frame):
+    """Highest Activ edge that a pull-up source contact column may use, its contacts inside the VDD rail."""
+    return snap(frame.vdd_rail.high - frame.rule("m1_c1") + frame.rule("cnt_c"))
+
+
+def above_rail(frame):
+    """Lowest Activ edge that a pull-up drain contact column may use above the VDD rail."""
+    return snap(frame.vdd_rail.high + frame.rule("m1_b") + frame.rule("m1_c1") - frame.rule("cnt_c"))
+
+
+def input_pin(frame, x, contact_y):
+    """Metal1 over a gate contact that holds a Via1 on the first two Metal1 tracks from the contact's bottom up."""
+    rule, pitch = frame.rule, frame.tracks["metal1_pitch"]
+    half_via = rule("v1_a") / 2
+    low_track = math.ceil((contact_y - rule("cnt_a") / 2) / pitch - 1e-9) * pitch
+    half_width = half_via + rule("v1_c1")
+    return Box(snap(x - half_width), snap(low_track - half_via - rule("v1_c1")),
+               snap(x + half_width), snap(low_track + pitch + half_via + rule("v1_c1")))
+
+
+def track_tab(frame, box, track_y):
+    """The pin box widened to the nearest Metal2 track, so that a Via1 on the Metal1 track at track_y lands
+    inside it with V1.c and V1.c1, or None where box holds a Via1 on a crossing already."""
+    rule = frame.rule
+    pitch, start = frame.tracks["metal2_pitch"], frame.tracks["metal2_offset"]
+    half = rule("v1_a") / 2
+    across, along = half + rule("v1_c"), half + rule("v1_c1")
+
+    def holds(track, dx, dy):
+        return (box.x0 <= track - dx + 1e-9 and track + dx <= box.x1 + 1e-9
+                and box.y0 <= track_y - dy + 1e-9 and track_y + dy <= box.y1 + 1e-9)
+
+    first = math.ceil((box.x0 - start) / pitch - 1e-9)
+    last = math.floor((box.x1 - start) / pitch + 1e-9)
+    for index in range(first, last + 1):
+        track = start + index * pitch
+        if holds(track, across, along) or holds(track, along, across):
+            return None
+    # The pin widens over its whole height, because the LEF splits a notched pin into rectangles that
+    # need not hold the landing.
+    track = snap(start + round((box.cx - start) / pitch) * pitch)
+    reach = across if box.y0 <= track_y - along + 1e-9 and track_y + along <= box.y1 + 1e-9 else along
+    if box.y0 > track_y - across + 1e-9 or track_y + across > box.y1 + 1e-9:
+        raise ValueError(f"the pin at x = {box.cx:.3f} does not span the Metal1 track at {track_y}")
+    return Box(snap(min(box.x0, track - reach)), box.y0, snap(max(box.x1, track + reach)), box.y1)
+
+
 def single_column(drawing, n_width, p_width):
     """The n and p strips of one contacted gate at the cell's centre, with the contact columns' x."""
     frame, rule = drawing.frame, drawing.frame.rule
@@ -276,6 +334,69 @@ def placed_columns(cell, columns, planned):
     for step in steps:
         centres.append(snap(centres[-1] + step))
     return offset, end, steps, centres
+
+
+def strip(cell, columns, centres, steps, kind, spans):
+    """Activ of one strip, each column's finger over spans[index] = (low, high), and every diffusion node
+    as (x, net, low, high), left to right, where low to high is the span its contacts may use.
+
+    Two fingers that share a node share the span that both cover. Outside it the taller finger's
+    Activ stops Gat.d short of the other's poly.
+    """
+    frame, rule = cell.frame, cell.frame.rule
+    offset, end, _ = spacing(frame, columns)
+    length = frame.devices["length_n" if kind == "n" else "length_p"]
+    reach = offset - length / 2 - rule("gat_d")
+
+    def shared(index, other):
+        return (0 <= other < len(columns) and getattr(columns[other], kind) is not None
+                and steps[min(index, other)] <= 2 * offset + 1e-9)
+
+    def covers(other, y0, y1):
+        return spans[other][0] <= y0 + 1e-9 and y1 <= spans[other][1] + 1e-9
+
+    for index, x in enumerate(centres):
+        if getattr(columns[index], kind) is None:
+            continue
+        low, high = spans[index]
+        cuts = {low, high}
+        for other in (index - 1, index + 1):
+            if shared(index, other):
+                cuts.update(y for y in spans[other] if low < y < high)
+        cuts = sorted(cuts)
+        for y0, y1 in zip(cuts, cuts[1:]):
+            x0 = x - offset - (end if not shared(index, index - 1) or covers(index - 1, y0, y1) else reach)
+            x1 = x + offset + (end if not shared(index, index + 1) or covers(index + 1, y0, y1) else reach)
+            cell.rect("Activ", x0, y0, x1, y1)
+
+    # a step widened for the other strip's break is bridged where this strip shares the node
+    for index in range(len(columns) - 1):
+        left, right = getattr(columns[index], kind), getattr(columns[index + 1], kind)
+        if left is None or right is None or left[2] != right[1] or steps[index] <= 2 * offset + 1e-9:
+            continue
+        low = max(spans[index][0], spans[index + 1][0])
+        high = min(spans[index][1], spans[index + 1][1])
+        cell.rect("Activ", centres[index] + offset + end, low, centres[index + 1] - offset - end, high)
+
+    found = []
+    for index, x in enumerate(centres):
+        finger = getattr(columns[index], kind)
+        if finger is None:
+            continue
+        low, high = spans[index]
+        for net, node in ((finger[1], snap(x - offset)), (finger[2], snap(x + offset))):
+            if found and abs(found[-1][0] - node) < 1e-9:
+                found[-1] = (node, net, max(low, found[-1][2]), min(high, found[-1][3]))
+            else:
+                found.append((node, net, low, high))
+    return found
+
+
+def lengthened(frame, metal):
+    """Metal1 over one contact column, lengthened upward to M1.d's least area."""
+    width = metal.x1 - metal.x0
+    height = snap(math.ceil(frame.rule("m1_d") / width / 0.005 - 1e-9) * 0.005)
+    return Box(metal.x0, metal.y0, metal.x1, max(metal.y1, snap(metal.y0 + height)))
 
 
 def strap(cell, xs, y0, y1):

@@ -39,24 +39,25 @@ def planned_cells(frame):
 
     cells.append(PlannedCell("INV_X1").add("MN", "n", u).add("MP", "p", wp))
 
+    # single-stage cells draw every device as one finger
     single = PlannedCell("AOI221_X1")
     for pin in "ABCD":
-        single.add(f"MN{pin}", "n", 2 * u, count=2)
+        single.add(f"MN{pin}", "n", 2 * u)
     single.add("MNE", "n", u)
     for pin in "ABCDE":
-        single.add(f"MP{pin}", "p", 3 * wp, count=2)
+        single.add(f"MP{pin}", "p", 3 * wp)
     cells.append(single)
 
     split = PlannedCell("AOI221_SPLIT_X1")
     for pin in "ABCD":
-        split.add(f"MN{pin}", "n", 2 * u, count=2)
-        split.add(f"MP{pin}", "p", 3 * wp, count=2)
+        split.add(f"MN{pin}", "n", 2 * u)
+        split.add(f"MP{pin}", "p", 3 * wp)
     for half in ("E1", "E2"):
         split.add(f"MN{half}", "n", u)
         split.add(f"MP{half}", "p", 1.5 * wp)
     cells.append(split)
 
-    # drawn, so its recipe gives the fingers
+    # drawn, so their recipes give the fingers
     nand = PlannedCell("AOI221_NAND_X1")
     for pull in build.recipe("AOI221_NAND_X1").networks(frame):
         for transistor in pull:
@@ -64,12 +65,9 @@ def planned_cells(frame):
     cells.append(nand)
 
     hard = PlannedCell("AOI221_HARD_X1", ringed=True)
-    ring_n, ring_p = frame.ring_n_gates.size, frame.ring_p_gates.size
-    for pin in "ABCD":
-        hard.add(f"MN{pin}", "n", 2 * u, count=fingers_needed(2 * u, ring_n))
-    hard.add("MNE", "n", u, count=fingers_needed(u, ring_n))
-    for pin in "ABCDE":
-        hard.add(f"MP{pin}", "p", 3 * wp, count=fingers_needed(3 * wp, ring_p))
+    for pull in build.recipe("AOI221_HARD_X1").networks(frame):
+        for transistor in pull:
+            hard.add(transistor.name, pull.kind, transistor.width, count=transistor.fingers)
     cells.append(hard)
 
     cells.append(

@@ -55,8 +55,13 @@ class Frame:
     # wells and rails
     @property
     def nwell_span(self):
-        centre, half = self.nwell["centre"], self.nwell["half_height"]
-        return Span(round(centre - half, 6), round(centre + half, 6))
+        try:
+            low, high = float(self.nwell["low"]), float(self.nwell["high"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise FrameError(f"template gives no NWell edges: {error}") from None
+        if high <= low:
+            raise FrameError(f"NWell band from {low} to {high} is empty")
+        return Span(low, high)
 
     def rail_span(self, centre):
         half = self.rails["width"] / 2
@@ -136,7 +141,7 @@ def load(path=TEMPLATE, mu_path=MU):
 
 def budget_faults(frame, cells):
     """Every way in which the planned cells do not fit the frame, as sentences; empty when all fit."""
-    faults = []
+    faults = well_faults(frame)
     low, high = frame.devices["width_min"], frame.devices["width_max"]
     zones = {
         ("n", False): frame.n_gates,
@@ -159,6 +164,16 @@ def budget_faults(frame, cells):
         if cell.ringed:
             faults.extend(ring_contact_faults(frame, cell.name))
     return faults
+
+
+def well_faults(frame):
+    """Rows meet upright and flipped along the upper VSS rail, where each band hangs on its own VDD
+    rail in the abutment array, so the two bands must keep NW.b1 between them."""
+    gap = round(2 * (frame.height - frame.nwell_span.high), 6)
+    if gap < frame.rule("nw_b1") - 1e-9:
+        return [f"the NWell bands of two rows that meet at the upper VSS rail stand {gap} um apart, "
+                f"less than NW.b1 ({frame.rule('nw_b1')} um)"]
+    return []
 
 
 def ring_contact_faults(frame, name):

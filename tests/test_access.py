@@ -85,7 +85,7 @@ def test_every_signal_pin_of_the_library_is_reached(frame):
 def inverter(pin_a):
     """INV_X1 of the committed LEF with pin A's PORT replaced."""
     text = (ROOT / "lef" / "INV_X1.lef").read_text()
-    port = "      LAYER Metal1 ;\n        RECT 0.575 4.895 0.865 5.605 ;\n"
+    port = "      LAYER Metal1 ;\n        RECT 0.575 6.155 0.865 6.865 ;\n"
     assert text.count(port) == 1
     return text.replace(port, pin_a)
 
@@ -212,7 +212,7 @@ def with_obstruction(text, macro, layer, rect):
 # strap between the two crossings of pin A, within spacing of both landings
 def test_unreachable_reads_metal2_obstructions(frame):
     text = (ROOT / "lef" / "INV_X1.lef").read_text()
-    strap = (0, 5.2, 1.44, 5.3)
+    strap = (0, 6.46, 1.44, 6.56)
     assert access.obstructions(text) == {"INV_X1": []}
     assert access.unreachable(with_obstruction(text, "INV_X1", "Metal1", strap), frame) == []
     blocked = with_obstruction(text, "INV_X1", "Metal2", strap)

@@ -25,7 +25,7 @@ def recipe():
 
 @pytest.fixture(scope="module")
 def best():
-    return euler.search(EXPRESSION, "chapter", fold=2, fingers={("n", "E"): 1}).best
+    return euler.search(EXPRESSION, "chapter", fold=1).best
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +67,7 @@ def test_fingers_are_within_the_model_range(frame, recipe):
     low, high = frame.devices["width_min"], frame.devices["width_max"]
     pull_down, pull_up = recipe.networks(frame)
     counts = {(pull.kind, transistor.gate): transistor.fingers for pull in (pull_down, pull_up) for transistor in pull}
-    assert counts == {**{("p", gate): 2 for gate in "ABCDE"}, **{("n", gate): 2 for gate in "ABCD"}, ("n", "E"): 1}
+    assert counts == {**{("p", gate): 1 for gate in "ABCDE"}, **{("n", gate): 1 for gate in "ABCDE"}}
     for pull in (pull_down, pull_up):
         for name, width in network.finger_widths(pull).items():
             assert low <= width <= high, name
@@ -101,27 +101,28 @@ def interruptions(columns, kind):
 
 
 def test_exactly_one_break_where_the_tool_puts_it(frame, layout, best):
-    assert best.order == ("A", "A", "B", "B", "C", "D", "D", "C", "E", "E")
+    assert best.order == ("A", "B", "D", "C", "E")
     n_gaps, count = gaps(layout, frame.n_gates)
     p_gaps, _ = gaps(layout, frame.p_activ)
-    assert count == len(best.columns)
-    assert n_gaps == interruptions(best.columns, "n")
-    assert p_gaps == interruptions(best.columns, "p")
-    assert set(n_gaps) | set(p_gaps) == {4}
+    assert count == len(best.columns) == 5
+    assert n_gaps == interruptions(best.columns, "n") == []
+    assert p_gaps == interruptions(best.columns, "p") == [2]
     assert best.breaks == 1
 
 
-def test_last_column_has_no_pull_down_finger(frame, layout, best):
-    assert best.columns[-1].n is None
-    strip = region(layout, "Activ") & band(frame.n_gates)
-    last = max(polygon.bbox().center().x for polygon in region(layout, "GatPoly").each())
-    assert strip.bbox().right < last
+def test_every_pull_up_is_one_finger_across_the_vdd_rail(frame, layout):
+    fingers = region(layout, "Activ") & band(frame.p_activ)
+    rail = frame.vdd_rail
+    assert all(polygon.bbox().bottom <= rail.low * 1000 and polygon.bbox().top >= rail.high * 1000
+               for polygon in fingers.each())
+    tallest = max(polygon.bbox().height() for polygon in fingers.each())
+    assert tallest == round(3 * frame.mu * frame.unit / 0.005) * 5
 
 
 def test_width_is_the_least_whole_number_of_sites(frame, recipe, best):
     width = needed_width(frame, best.columns)
-    assert width == pytest.approx(9.32)
-    assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9)
+    assert width == pytest.approx(5.17)
+    assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9) == 11
 
 
 # pins
@@ -136,3 +137,10 @@ def test_strap_beneath_the_raised_n_strip(frame):
     # M1.e from the VSS rail's top at 0.22, then M1.b and the contact's M1.c1 less its Cnt.c to the strip
     assert under_strap(frame) == (0.44, 0.60)
     assert raised_n_low(frame) == 0.76
+
+
+def test_p1_is_contacted_above_the_vdd_rail(frame, layout):
+    # two p1 nodes of four contacts between the rail and the gate contacts, nothing else there
+    above = region(layout, "Cont") & db.Region(db.Box(-10**6, round(frame.vdd_rail.high * 1000),
+                                                      10**6, round(frame.p_activ.high * 1000)))
+    assert above.count() == 8

@@ -67,9 +67,9 @@ def test_fingers_fit_inside_the_rings(frame, recipe):
             finger = template.snap(transistor.width / transistor.fingers)
             assert frame.devices["width_min"] <= finger <= zone.size, transistor.name
             assert finger * transistor.fingers == pytest.approx(transistor.width), transistor.name
-    # one finger fewer would not fit: 3.08 um in three fingers passes the 0.95 um zone
-    assert frame.ring_p_gates.size == pytest.approx(0.95)
-    assert 3.08 / 3 > frame.ring_p_gates.size
+    # the taller guarded p zone holds each pull-up in two fingers, but not in one
+    assert frame.ring_p_gates.size == pytest.approx(2.15)
+    assert 3.08 / 2 <= frame.ring_p_gates.size < 3.08
 
 
 # order

@@ -84,14 +84,14 @@ def test_every_finger_is_within_the_model_range(frame, recipe):
 
 
 def test_logical_effort_against_a_hand_calculation(recipe):
-    # mu = 3.422 and a NAND2 of scale 1.8: g = 6.422 / 4.422 for the NAND3, F = g * 4 / 1.8
+    # mu = 3.422 and a NAND2 of scale 1.58: g = 6.422 / 4.422 for the NAND3, F = g * 4 / 1.58
     sized = recipe.effort(3.422)
-    assert recipe.FIRST["ab"] == 1.8
-    assert sized["path"] == pytest.approx(3.2273, rel=1e-4)
-    assert sized["stage"] == pytest.approx(1.4778, rel=1e-4)
-    assert sized["scales"]["out"] == pytest.approx(2.7068, rel=1e-4)
-    assert sized["scales"]["sum"] == pytest.approx(1.8316, rel=1e-4)
-    assert sized["delay"] == pytest.approx(10.4334, rel=1e-4)
+    assert recipe.FIRST["ab"] == 1.58
+    assert sized["path"] == pytest.approx(3.6767, rel=1e-4)
+    assert sized["stage"] == pytest.approx(1.5434, rel=1e-4)
+    assert sized["scales"]["out"] == pytest.approx(2.5916, rel=1e-4)
+    assert sized["scales"]["sum"] == pytest.approx(1.6792, rel=1e-4)
+    assert sized["delay"] == pytest.approx(10.6303, rel=1e-4)
 
 
 def test_every_stage_effort_is_the_cube_root_of_the_path_effort(frame, recipe):
@@ -165,13 +165,13 @@ def test_metal2_climbs_on_two_tracks_past_the_vdd_rail(frame, layout):
         box = polygon.bbox()
         centre = (box.left + box.right) / 2000
         assert (centre - offset) / pitch == pytest.approx(round((centre - offset) / pitch))
-        assert box.bottom < um(rail.low) and box.top > um(frame.p_activ.high)
+        assert box.bottom < um(rail.low) and box.top > um(rail.high)
         assert (vias & db.Region(box)).count() == 2
 
 
 def test_lef_declares_the_metal2_as_obstruction():
     text = (ROOT / "lef" / f"{NAME}.lef").read_text()
-    assert access.obstructions(text)[NAME] == [(14.54, 1.995, 14.74, 6.025), (17.42, 2.335, 17.62, 6.445)]
+    assert access.obstructions(text)[NAME] == [(14.54, 1.945, 14.74, 5.605), (17.42, 2.285, 17.62, 6.025)]
 
 
 def test_every_signal_pin_has_an_access_point_clear_of_the_metal2(frame):
@@ -196,3 +196,25 @@ def test_every_pin_matches_the_single_stage_cell_within_5_percent():
 def test_drive_for_the_step_limit_is_the_output_inverter(frame, recipe):
     assert recipe.DRIVE == pytest.approx(recipe.effort(frame.mu)["scales"]["out"], abs=0.05)
     assert recipe.INNER_STAGES is True
+
+
+def test_gates_are_contacted_on_the_first_track_clear_of_the_vdd_rail(frame, layout):
+    # M1.e above the rail's top at 4.00 puts the contacts' Metal1 at 4.49, so the track at 4.62
+    contacts = shapes(layout, "Cont") & db.Region(db.Box(-10**6, um(frame.vdd_rail.high + 0.18), 10**6, um(frame.height)))
+    assert {polygon.bbox().center().y for polygon in contacts.each()} == {4620}
+
+
+def test_a_taller_pull_up_under_the_gate_contacts_stops_the_recipe(frame, monkeypatch):
+    fresh = build.recipe(NAME)
+    effort = fresh.effort
+    monkeypatch.setattr(fresh, "NAME", f"{NAME}_TALL_CASE")
+
+    def taller(mu):
+        found = effort(mu)
+        # an output inverter of 3.3 units draws pull-up fingers of 1.69, ending at 4.41
+        found["scales"] = {**found["scales"], "out": 3.3}
+        return found
+
+    monkeypatch.setattr(fresh, "effort", taller)
+    with pytest.raises(ValueError, match="within Cnt.e of a pull-up finger"):
+        fresh.draw(frame)

@@ -62,8 +62,7 @@ def test_fingers_are_within_the_model_range(frame, recipe):
     low, high = frame.devices["width_min"], frame.devices["width_max"]
     pull_down, pull_up = recipe.networks(frame)
     counts = {(pull.kind, transistor.gate): transistor.fingers for pull in (pull_down, pull_up) for transistor in pull}
-    assert counts == {**{(kind, gate): 2 for kind in "np" for gate in "ABCD"},
-                      **{(kind, gate): 1 for kind in "np" for gate in ("E1", "E2")}}
+    assert counts == {(kind, gate): 1 for kind in "np" for gate in ("A", "B", "C", "D", "E1", "E2")}
     for pull in (pull_down, pull_up):
         for name, width in network.finger_widths(pull).items():
             assert low <= width <= high, name
@@ -82,7 +81,7 @@ def test_schematic_is_written_from_the_topology():
 def test_order_is_the_tools_first_in_the_free_mode(recipe):
     best = recipe.arrangement()
     assert best.breaks == 0
-    assert best.order == recipe.ORDER == ("A", "A", "B", "E1", "C", "D", "D", "C", "E2", "B")
+    assert best.order == recipe.ORDER == ("A", "E1", "D", "C", "E2", "B")
     for kind in ("n", "p"):
         assert strip_nets(best.columns, kind) == recipe.PLANNED[kind]
 
@@ -91,13 +90,13 @@ def test_recipe_stops_on_another_first_order(monkeypatch):
     fresh = build.recipe("AOI221_SPLIT_X1")
     other = euler.Result(0, (euler.Ranked(tuple(reversed(fresh.ORDER)), 0, 0, 0, None, None, ()),))
     monkeypatch.setattr(euler, "search", lambda *args, **kwargs: other)
-    with pytest.raises(ValueError, match="ranks B E2 C D D C E1 B A A first"):
+    with pytest.raises(ValueError, match="ranks B E2 C D E1 A first"):
         fresh.arrangement()
 
 
 def test_neither_strip_has_a_break(frame, layout):
     columns = sorted(polygon.bbox().center().x for polygon in region(layout, "GatPoly").each())
-    assert len(columns) == 10
+    assert len(columns) == 6
     for zone in (frame.n_gates, frame.p_activ):
         islands = list((region(layout, "Activ") & band(zone)).each())
         assert len(islands) == 1
@@ -108,8 +107,8 @@ def test_neither_strip_has_a_break(frame, layout):
 def test_width_is_the_least_whole_number_of_sites(frame, recipe, layout):
     columns = recipe.arrangement().columns
     width = needed_width(frame, columns)
-    assert width == pytest.approx(8.81)
-    assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9) == 19
+    assert width == pytest.approx(5.49)
+    assert recipe.SITES == math.ceil(width / frame.pitch - 1e-9) == 12
 
 
 # pins
@@ -128,8 +127,8 @@ def test_no_metal_above_metal1(layout):
 
 
 @pytest.mark.parametrize("case, old, new, message", [
-    (1, "NROW    n.Y.n.SnY", "NROW    n.Y.n.nnY", "node 3 of the n strip is VSS, the wiring has n1"),
-    (2, "PROW    VYpYVYp.q.Y", "PROW    VYpYVYp.q.q", "node 5 of the p strip is Y, the wiring has p2"),
+    (1, "NROW    n.YnSnm", "NROW    n.Ynnnm", "node 2 of the n strip is VSS, the wiring has n1"),
+    (2, "PROW    ......Y", "PROW    ....Y.Y", "node 2 of the p strip is p2, the wiring has Y"),
 ])
 def test_wiring_that_misses_a_strip_node_stops_the_recipe(frame, recipe, monkeypatch, case, old, new, message):
     fresh = build.recipe("AOI221_SPLIT_X1")
@@ -139,3 +138,17 @@ def test_wiring_that_misses_a_strip_node_stops_the_recipe(frame, recipe, monkeyp
     monkeypatch.setattr(fresh, "arrangement", recipe.arrangement)
     with pytest.raises(ValueError, match=message):
         fresh.draw(frame)
+
+
+def test_e_halves_stand_at_the_top_of_the_p_zone(frame, layout):
+    channels = region(layout, "GatPoly") & region(layout, "Activ") & band(frame.p_activ)
+    halves = [polygon.bbox() for polygon in channels.each() if polygon.bbox().height() == 1540]
+    assert len(halves) == 2
+    assert all((box.bottom, box.top) == (4260, 5800) for box in halves)
+
+
+def test_p1_and_p2_are_contacted_above_the_vdd_rail(frame, layout):
+    # two p1 nodes of four contacts, two p2 nodes of two, between the rail and the gate contacts
+    above = region(layout, "Cont") & db.Region(db.Box(-10**6, round(frame.vdd_rail.high * 1000),
+                                                      10**6, round(frame.p_activ.high * 1000)))
+    assert above.count() == 12

@@ -10,7 +10,7 @@ from hitox.network import Network, Transistor
 
 AOI22 = "A*B + C*D"
 AOI221 = "A*B + C*D + E"
-PLAN_FOLDING = {("n", "E"): 1}
+FIRST_FRAME_FOLDING = {("n", "E"): 1}
 
 # the two cores of the CI machine, because euler.search starts one worker a core by default
 JOBS = 2
@@ -73,17 +73,17 @@ def test_folding_by_two_keeps_the_counts():
     assert breaks_of(AOI221, "free", "A B E1 C D E2 A B E1 C D E2", fold=2, split=["E"]) == 0
 
 
-def test_planned_aoi221_x1_folding_has_exactly_one_break():
-    result = euler.search(AOI221, "chapter", fold=2, fingers=PLAN_FOLDING, jobs=JOBS)
+def test_first_frame_aoi221_x1_folding_has_exactly_one_break():
+    result = euler.search(AOI221, "chapter", fold=2, fingers=FIRST_FRAME_FOLDING, jobs=JOBS)
     assert result.breaks == 1
     assert len(result.best.order) == 10
     assert [column.n for column in result.best.columns].count(None) == 1
 
 
-def test_planned_folding_needs_no_split_in_the_free_mode():
+def test_first_frame_folding_needs_no_split_in_the_free_mode():
     order = "A B B A E D C C D E"
-    assert breaks_of(AOI221, "free", order, fold=2, fingers=PLAN_FOLDING) == 0
-    columns = euler.search(AOI221, "free", fold=2, fingers=PLAN_FOLDING, order=order.split(), jobs=JOBS).best.columns
+    assert breaks_of(AOI221, "free", order, fold=2, fingers=FIRST_FRAME_FOLDING) == 0
+    columns = euler.search(AOI221, "free", fold=2, fingers=FIRST_FRAME_FOLDING, order=order.split(), jobs=JOBS).best.columns
     assert columns[-1].n is None
 
 
@@ -95,8 +95,8 @@ SPLIT_FOLDING = {("n", "E1"): 1, ("n", "E2"): 1, ("p", "E1"): 1, ("p", "E2"): 1}
 @pytest.mark.parametrize("split, folding, mode, breaks, first, orders", [
     ((), None, "chapter", 1, "A B D C E", 36),
     ((), None, "free", 0, "A B E C D", 8),
-    ((), PLAN_FOLDING, "chapter", 1, "A A B B C D D C E E", 386),
-    ((), PLAN_FOLDING, "free", 0, "A B B A E D C C D E", 16),
+    ((), FIRST_FRAME_FOLDING, "chapter", 1, "A A B B C D D C E E", 386),
+    ((), FIRST_FRAME_FOLDING, "free", 0, "A B B A E D C C D E", 16),
     (("E",), None, "chapter", 1, "A C D B E1 E2", 88),
     (("E",), None, "free", 0, "A E1 D C E2 B", 48),
     (("E",), SPLIT_FOLDING, "chapter", 1, "A A B B C C D E1 E2 D", 752),
@@ -306,7 +306,7 @@ def test_command_gives_the_first_order_alone():
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[:2] == ["breaks: 1", "order: " + " ".join(
-        euler.search(AOI221, "chapter", fold=2, fingers=PLAN_FOLDING, jobs=JOBS).best.order)]
+        euler.search(AOI221, "chapter", fold=2, fingers=FIRST_FRAME_FOLDING, jobs=JOBS).best.order)]
     assert lines.count("") == 1 and not lines[2].startswith("order: ")
 
 
@@ -337,7 +337,7 @@ def test_command_refuses_bad_input(args):
 @pytest.mark.parametrize("text, fold, fingers", [
     (AOI22, 1, None),
     (AOI221, 1, None),
-    (AOI221, 2, PLAN_FOLDING),
+    (AOI221, 2, FIRST_FRAME_FOLDING),
     (AOI221, 3, None),
     ("A*(B + C) + D*E", 1, None),
     (AOI221, 2, {("p", "E"): 1, ("n", "A"): 1}),

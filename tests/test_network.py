@@ -177,10 +177,9 @@ def test_network_sizes_agree_with_the_planned_aoi221_cells():
     planned = {cell.name: cell for cell in plan.planned_cells(frame)}
     for cell, split in (("AOI221_X1", ()), ("AOI221_SPLIT_X1", ("E",))):
         [(down, up)] = nets.networks("A*B + C*D + E", "chapter", split=split)
-        fingers = {gate: 2 for gate in "ABCD"}
         widths = []
-        for network, counts in ((down, fingers), (up, {gate: 2 for gate in "ABCDE"})):
-            sized = nets.fold(nets.size(network, frame.unit, frame.mu), counts)
+        for network in (down, up):
+            sized = nets.fold(nets.size(network, frame.unit, frame.mu), 1)
             widths += [(t.name, t.fingers, nets.finger_widths(sized)[t.name]) for t in sized]
         expected = {}
         for finger in planned[cell].fingers:

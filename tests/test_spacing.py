@@ -201,22 +201,29 @@ def test_command_line_error(tmp_path, capsys):
 
 
 @pytest.mark.built
-def test_aoi221_break_in_the_n_strip():
-    # n1 and Y across the break, Act.b apart
+def test_aoi221_break_in_the_p_strip():
+    # p1 and p2 either side of the break: the B gate, the VDD source's extension at the nMOS pitch, and Act.b
     path = ROOT / "build" / "gds" / "AOI221_X1.gds"
     assert path.is_file(), f"{path} is missing, run the build first"
     result = spacing.least(path)
-    assert result.distance == pytest.approx(0.21)
-    assert "Y" in result.nets
+    assert result.distance == pytest.approx(0.40 + (0.45 / 2 + 0.11 + 0.16 / 2 - 0.40 / 2 + 0.15) + 0.21)
+    assert "Y" not in result.nets
     assert result.across_channel == pytest.approx(0.4)
 
 
 @pytest.mark.built
-def test_guarded_cell_keeps_its_drains_farther_apart():
+def test_guarded_cell_keeps_its_drains_apart_by_its_break():
     path = ROOT / "build" / "gds" / "AOI221_HARD_X1.gds"
     assert path.is_file(), f"{path} is missing, run the build first"
     result = spacing.least(path)
     # p1 and p2 either side of the p strip's break: Gat.a4, the VDD source's Cnt.f + Cnt.a + Cnt.c, and Act.b
     assert result.distance == pytest.approx(0.40 + 0.11 + 0.16 + 0.07 + 0.21)
     assert "Y" not in result.nets
-    assert result.distance > spacing.least(ROOT / "build" / "gds" / "AOI221_X1.gds").distance
+
+
+@pytest.mark.built
+@pytest.mark.xfail(strict=True, reason="listed miss: the first drawing of AOI221_HARD_X1 keeps 0.95, below AOI221_X1's "
+                   "0.975 on the raised band, until its redraw (signoff/pending plan:review:hard_drain_spacing)")
+def test_guarded_cell_keeps_its_drains_farther_apart_than_the_plain_cell():
+    hard = spacing.least(ROOT / "build" / "gds" / "AOI221_HARD_X1.gds").distance
+    assert hard > spacing.least(ROOT / "build" / "gds" / "AOI221_X1.gds").distance

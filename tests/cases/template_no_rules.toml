@@ -12,11 +12,9 @@ width = 0.44
 vss = [0.0, 7.56]
 vdd = 3.78
 
-# half_height 1.68 leaves room for both the drain contacts inside the n+ ring
-# below the VDD rail and the gate contacts inside the p+ ring
 [nwell]
-centre = 3.78
-half_height = 1.68
+low = 2.10
+high = 6.66
 
 [thick_oxide]
 extension = 0.43

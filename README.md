@@ -22,7 +22,7 @@ The other cells of the plan (AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every v
 
 ## Tie distance
 
-`python -m hitox.spacing GDS [--top CELL]` gives a cell's least distance between drain diffusions of different nets across field oxide or a diffusion break. It joins the diffusion to the labelled nets through Cont, Metal1, Via1 and Metal2, leaves out VDD and VSS, and lists apart the pairs that face each other across one channel. doc/cells.rst gives its figures for AOI221_X1 and AOI221_HARD_X1.
+`python -m hitox.spacing GDS [--top CELL]` gives a cell's least distance between drain diffusions of different nets across field oxide or a diffusion break. It joins the diffusion to the labelled nets through Cont, Metal1, Via1 and Metal2, leaves out VDD and VSS, and lists apart the pairs that face each other across one channel. doc/cells.rst gives its figures for AOI221_X1, AOI221_SPLIT_X1 and AOI221_HARD_X1.
 
 `python -m hitox.ties GDS [--top CELL]` measures, for every point of N+ Activ outside NWell, the straight distance to the nearest ptap, and fails beyond the 20 um of LU.b in the SG13G2 layout rules. The kit's own LU.b, which sign-off runs, flags only an N+ shape that no grown ptap touches, so `make ties` runs this check on the routed block. N+ Activ is Activ outside pSD, and a ptap is Activ under pSD outside NWell, as in the kit's deck. It prints the greatest distance and where it lies, then `ties: PASS` or `ties: FAIL`. The figure is found to within 1 nm, and a diagonal offset counts its full Euclidean length. `--limit` moves the limit for tests.
 
