@@ -63,7 +63,7 @@ No step draws random numbers (``place_pins`` runs without ``-random``), so the b
 Results
 -------
 
-The figures below come from ``make block``, ``make ties`` and sign-off's routed check in the working tree of the raised band's change, before it was committed, on cores 0 and 1, where the block holds all four AOI221 variants. The core is 80 sites a row, so that AOI221_NAND_X1 and AOI221_HARD_X1, of 41 sites each, fit their rows. On the first frame the block held 65 FILL1 at a utilisation of 0.590, with 624 um of wire.
+The figures below come from ``make block``, ``make ties`` and sign-off's routed check in the working tree of commit 67c3a17 before it was committed, on cores 0 and 1, where the block holds all four AOI221 variants. The core is 80 sites a row, so that AOI221_NAND_X1 and AOI221_HARD_X1, of 41 sites each, fit their rows. On the first frame the block held 65 FILL1 at a utilisation of 0.590, with 624 um of wire.
 
 .. list-table::
    :header-rows: 1

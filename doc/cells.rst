@@ -187,9 +187,9 @@ tests/test_aoi221_split.py compares the devices with the split networks, checks 
 What the split adds
 ~~~~~~~~~~~~~~~~~~~
 
-Moving E to the middle of the pull-up chain removes the break, and the split removes none by itself (doc/ordering.rst). What AOI221_SPLIT_X1 adds is E's second pull-down finger. Two cells cannot separate the two effects, so the study has a third point, E moved and whole, derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's pull-down halves (``python -m hitox.study moved``). The derived netlist keeps AOI221_SPLIT_X1's wiring, so the move's figures hold the change of layout as well as of the chain. The E pin, for example, couples 0.099 fF to B in the extracted AOI221_SPLIT_X1 and not at all in AOI221_X1 (``signoff extract`` in the working tree of this frame's change). The moved point's devices have the same widths as AOI221_X1's, with E's pull-up in two columns of one finger each.
+Moving E to the middle of the pull-up chain removes the break, and the split removes none by itself (doc/ordering.rst). What AOI221_SPLIT_X1 adds is E's second pull-down finger. Two cells cannot separate the two effects, so the study has a third point, E moved and whole, derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's pull-down halves (``python -m hitox.study moved``). The derived netlist keeps AOI221_SPLIT_X1's wiring, so the move's figures hold the change of layout as well as of the chain. The E pin, for example, couples 0.099 fF to B in the extracted AOI221_SPLIT_X1 and not at all in AOI221_X1 (``signoff extract`` on the sources of commit 67c3a17). The moved point's devices have the same widths as AOI221_X1's, with E's pull-up in two columns of one finger each.
 
-The tables are written by ``make study`` (``python -m hitox.study gain``). The derived point is run at the nominal point only (0.1 ns and four INV_X1 loads), with every sensitising side state of the A, C and E arcs and the leakage task of hitox.char, and the figures of AOI221_X1 and AOI221_SPLIT_X1 are read from their Liberty at the same point. Delays are those of the default arcs (the slowest side state), the capacitance is the Liberty's pin capacitance, and the leakage is that of the state in which only E is high, so that E alone holds Y low. The committed tables were written on the raised band's sources, with the cells unfolded, and the two-core CI run of that change (doc/ci_budget.rst) rebuilds them, as sign-off's rebuilt check requires.
+The tables are written by ``make study`` (``python -m hitox.study gain``). The derived point is run at the nominal point only (0.1 ns and four INV_X1 loads), with every sensitising side state of the A, C and E arcs and the leakage task of hitox.char, and the figures of AOI221_X1 and AOI221_SPLIT_X1 are read from their Liberty at the same point. Delays are those of the default arcs (the slowest side state), the capacitance is the Liberty's pin capacitance, and the leakage is that of the state in which only E is high, so that E alone holds Y low. The committed tables were written on the sources of commit 67c3a17, with the cells unfolded, and its two-core CI run (doc/ci_budget.rst) rebuilt them unchanged, as sign-off's rebuilt check requires.
 
 .. include:: split_gain.rst
 
@@ -232,11 +232,11 @@ sum    NAND3     n 1.515 (3 of 0.505), p 1.725 (3 of       1.679  1.452  1.063  
 out    inverter  n 0.78 (2 of 0.39), p 2.66 (2 of 1.33)    2.592  1      1.543  1.543
 =====  ========  ========================================  =====  =====  =====  =====
 
-The NAND2 widths are those of one device each (two in series in n, two in parallel in p), and the NAND3 widths those of each of its three inputs. h is the stage's load over its input capacitance in units of INV_X1's input, so the cd and e rows give the efforts of the side branches into the NAND3. Logical effort predicts the delay from A as D = 3·1.543 + P = 10.63 τ, with P = 2 + 3 + 1. With τ = 32.4 ps from the mu bench's fan-out-of-four delay (161.8 ps = 5 τ), that is 344 ps, against 202.5 ps (rise) and 241.1 ps (fall) in the typical Liberty of the raised band at 0.1 ns and four loads. The prediction is a comparison and sets no limit.
+The NAND2 widths are those of one device each (two in series in n, two in parallel in p), and the NAND3 widths those of each of its three inputs. h is the stage's load over its input capacitance in units of INV_X1's input, so the cd and e rows give the efforts of the side branches into the NAND3. Logical effort predicts the delay from A as D = 3·1.543 + P = 10.63 τ, with P = 2 + 3 + 1. With τ = 32.4 ps from the mu bench's fan-out-of-four delay (161.8 ps = 5 τ), that is 344 ps, against 202.5 ps (rise) and 241.1 ps (fall) in the typical Liberty of commit 67c3a17 at 0.1 ns and four loads. The prediction is a comparison and sets no limit.
 
 The NAND3 input nearest its output takes ab_y, by the latest-input rule. Its driver, the NAND2 of A and B, has the greatest logical-effort delay of the three drivers (g·h + p = 3.54 τ against 3.40 τ for the larger NAND2 of C and D and 2.22 τ for the inverter of E), so ab_y arrives last and finds sum_n1 and sum_n2 already discharged. e_y arrives first and drives the device on VSS.
 
-The scales of the first stages were found on the extracted cell, because a gate-area estimate was far off. A NAND2 at s = 2.4 gave 8.5 fF a pin in a schematic run of the whole cell (a script that was not committed, on the sources of commit d24a57a with this recipe added), where AOI221_X1's A, whose pull-up sits in a series chain, had 6.34 fF on the first frame. On the raised band AOI221_X1's pins carry 0.2 to 0.8 fF less wiring, so the scales were set again, from 1.80, 2.05 and 2.07, by runs of every arc at the nominal point on the extracted cell (a script that was not committed). The E inverter stands at 2.00, the least scale that keeps its pull-down fingers at 0.30. The table gives the pin capacitance of the typical Liberty that ``make liberty`` wrote on the raised band's sources beside AOI221_X1's. The datasheet sets both corners side by side, and tests/test_aoi221_nand.py fails if a pin at tt lies outside 5%.
+The scales of the first stages were found on the extracted cell, because a gate-area estimate was far off. A NAND2 at s = 2.4 gave 8.5 fF a pin in a schematic run of the whole cell (a script that was not committed, on the sources of commit d24a57a with this recipe added), where AOI221_X1's A, whose pull-up sits in a series chain, had 6.34 fF on the first frame. On the raised band AOI221_X1's pins carry 0.2 to 0.8 fF less wiring, so the scales were set again, from 1.80, 2.05 and 2.07, by runs of every arc at the nominal point on the extracted cell (a script that was not committed). The E inverter stands at 2.00, the least scale that keeps its pull-down fingers at 0.30. The table gives the pin capacitance of the typical Liberty that ``make liberty`` wrote on the sources of commit 67c3a17 beside AOI221_X1's. The datasheet sets both corners side by side, and tests/test_aoi221_nand.py fails if a pin at tt lies outside 5%.
 
 ===  ==============  ===================  ==========
 Pin  AOI221_X1 (fF)  AOI221_NAND_X1 (fF)  Difference
@@ -473,7 +473,7 @@ Y     13, on the track at 5.46
 Drain spacing
 ~~~~~~~~~~~~~
 
-``python -m hitox.spacing`` reads a cell's GDS (here build/gds of the raised band), joins its diffusion to the nets through Cont, Metal1, Via1 and Metal2, and gives the least distance between drain diffusions of different nets, leaving out supplies and pairs that face each other across one channel, which it gives apart.
+``python -m hitox.spacing`` reads a cell's GDS (here build/gds of commit 67c3a17), joins its diffusion to the nets through Cont, Metal1, Via1 and Metal2, and gives the least distance between drain diffusions of different nets, leaving out supplies and pairs that face each other across one channel, which it gives apart.
 
 ================  =============  =============================================  =======================================
 Cell              Least          Pair, and the rules that set it                Across one channel
@@ -496,7 +496,7 @@ In AOI221_HARD_X1 the break has a VDD source on one side, so no two drains face 
 Timing and loads against AOI221_X1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from the Liberty that ``make liberty`` wrote on the raised band's sources, characterised from each cell's extracted netlist, and the datasheets set them out in full (doc/datasheets). Delays are the default arcs at tt, at 0.1 ns and four INV_X1 loads, in ps.
+The figures come from the Liberty that ``make liberty`` wrote on the sources of commit 67c3a17, characterised from each cell's extracted netlist, and the datasheets set them out in full (doc/datasheets). Delays are the default arcs at tt, at 0.1 ns and four INV_X1 loads, in ps.
 
 =====  ==========================  ==========================  =================  =================
 Pin    AOI221_X1 rise / fall       AOI221_HARD_X1 rise / fall  Rise difference    Fall difference

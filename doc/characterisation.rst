@@ -418,6 +418,88 @@ The second table is the test's survey, ``pytest -m survey tests/test_step_built.
      - 0.21 (1.6 ns, 8, rise)
      - 0.44 (0.1 ns, 1, rise)
 
+On the raised band (doc/template.rst) the single-stage cells are drawn unfolded and AOI221_NAND_X1 takes new first-stage scales, so the survey was run again for every arc but AOI221_HARD_X1's, whose drawing changed only above its drains: ``pytest -m survey -n 4 -k "survey and not HARD" tests/test_step_built.py`` on the sources and extracted cells of commit 67c3a17 (run before that commit), in 28 minutes on four cores. Every grid point meets the goals. The worst figure is 0.68 of the transition goal, on AOI221_X1's E at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 24 24 24
+
+   * - Arc
+     - Corner
+     - Delay
+     - Transition
+     - Energy
+   * - AOI221_X1 B
+     - tt
+     - 0.18 (0.05 ns, 4, rise)
+     - 0.32 (0.025 ns, 8, rise)
+     - 0.38 (0.1 ns, 1, rise)
+   * - AOI221_X1 B
+     - ss
+     - 0.09 (0.05 ns, 4, rise)
+     - 0.17 (1.6 ns, 8, rise)
+     - 0.38 (1.6 ns, 1, rise)
+   * - AOI221_X1 E
+     - tt
+     - 0.30 (0.05 ns, 8, rise)
+     - 0.68 (0.4 ns, 8, rise)
+     - 0.64 (0.1 ns, 1, rise)
+   * - AOI221_X1 E
+     - ss
+     - 0.21 (0.025 ns, 4, rise)
+     - 0.44 (0.4 ns, 4, rise)
+     - 0.63 (0.1 ns, 1, rise)
+   * - INV_X1 A
+     - tt
+     - 0.14 (0.05 ns, 4, rise)
+     - 0.44 (0.4 ns, 4, rise)
+     - 0.45 (0.4 ns, 16, fall)
+   * - INV_X1 A
+     - ss
+     - 0.07 (0.025 ns, 4, rise)
+     - 0.21 (0.4 ns, 8, rise)
+     - 0.21 (0.4 ns, 8, fall)
+   * - AOI221_SPLIT_X1 B
+     - tt
+     - 0.23 (0.05 ns, 4, rise)
+     - 0.29 (0.05 ns, 8, rise)
+     - 0.45 (0.4 ns, 1, rise)
+   * - AOI221_SPLIT_X1 B
+     - ss
+     - 0.11 (0.4 ns, 8, rise)
+     - 0.16 (1.6 ns, 8, rise)
+     - 0.50 (1.6 ns, 1, rise)
+   * - AOI221_SPLIT_X1 E
+     - tt
+     - 0.46 (0.025 ns, 4, rise)
+     - 0.53 (0.4 ns, 8, rise)
+     - 0.42 (0.025 ns, 1, rise)
+   * - AOI221_SPLIT_X1 E
+     - ss
+     - 0.20 (0.05 ns, 4, rise)
+     - 0.26 (1.6 ns, 8, rise)
+     - 0.44 (0.4 ns, 1, rise)
+   * - AOI221_NAND_X1 A
+     - tt
+     - 0.12 (0.025 ns, 16, rise)
+     - 0.50 (0.05 ns, 4, rise)
+     - 0.04 (0.4 ns, 16, fall)
+   * - AOI221_NAND_X1 A
+     - ss
+     - 0.08 (0.025 ns, 16, rise)
+     - 0.20 (1.6 ns, 8, rise)
+     - 0.03 (0.4 ns, 8, fall)
+   * - AOI221_NAND_X1 E
+     - tt
+     - 0.10 (0.025 ns, 16, rise)
+     - 0.55 (1.6 ns, 4, rise)
+     - 0.04 (0.05 ns, 4, fall)
+   * - AOI221_NAND_X1 E
+     - ss
+     - 0.07 (0.025 ns, 16, rise)
+     - 0.23 (0.1 ns, 4, rise)
+     - 0.04 (0.05 ns, 8, fall)
+
 The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, with the two points at which an early end of AOI221_X1's falling output missed the energy goal most (table below), so that a falling output's full window stays under test. The test also holds the built Liberty's delay and transition to the characteriser's run at each point.
 
 The windows were studied on the same reference runs, by ending each edge once the output, after the input ramp, lies within 0.5% of its rail and taking off the load's charge as delivered by then. The third table gives the worst energy deviation from the full window, as a share of the energy goal, and the time of the characteriser's arc with and without the early end of rising outputs (CPU time in ngspice, six runs sharing the machine). The study used a script that was not committed, on the sources of commit 77f700d before the early end was built in.
@@ -471,7 +553,7 @@ A flat stretch that ends on a breakpoint or on the stop time after a whole numbe
 Staged cells
 ~~~~~~~~~~~~
 
-AOI221_NAND_X1 drives Y from an inverter of 2.7 INV_X1 (doc/cells.rst), and its inner stages switch before Y does. The survey of its A arc (B high, the others low) and E arc (the others low) with the rules above missed the goals at both corners. At 0.025 ns and two loads at tt, its rising output's transition was 1.76 times the goal, because the output's time constant is 2.7 times shorter than the 3 ps a load was set for. At one load its rising output's energy was 2.3 to 3.7 times the goal, because ab_y and e_y are still charging when Y comes within 0.5% of VDD, so the early end leaves their last supply charge out. Four variants were run at eleven points of the survey (a script that was not committed, on the sources and extracted cells of commit 298a4e4):
+AOI221_NAND_X1 drove Y from an inverter of 2.7 INV_X1 on the first frame and drives it from one of 2.6 on the raised band (doc/cells.rst), and its inner stages switch before Y does. The survey of its A arc (B high, the others low) and E arc (the others low) with the rules above missed the goals at both corners. At 0.025 ns and two loads at tt, its rising output's transition was 1.76 times the goal, because the output's time constant is 2.7 times shorter than the 3 ps a load was set for. At one load its rising output's energy was 2.3 to 3.7 times the goal, because ab_y and e_y are still charging when Y comes within 0.5% of VDD, so the early end leaves their last supply charge out. Four variants were run at eleven points of the survey (a script that was not committed, on the sources and extracted cells of commit 298a4e4):
 
 .. list-table:: AOI221_NAND_X1, share of each goal at the points where the first rules missed most
    :header-rows: 1

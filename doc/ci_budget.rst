@@ -3,6 +3,67 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Run on the raised band
+----------------------
+
+A clean clone of commit 67c3a17 was run beside the project's folder, so that sign-off found ../shared/lock. The commit raises the NWell band to 6.66 (doc/template.rst), draws AOI221_X1 and AOI221_SPLIT_X1 unfolded and rebuilds every view. The run ended with exit status 0 and SIGNOFF OPEN, with 12 groups passing, and routed, spec and goals open only on the rows of signoff/pending. The routed group, which passed in the runs below, is open on the block's M2.b item (doc/block.rst).
+
+===========================  ===============================================  ==========
+Step                         Command (a Makefile target)                      67c3a17
+===========================  ===============================================  ==========
+environment                  ``make .venv/ready``                             24 s
+unit tests                   ``make unit`` (867 tests)                        110 s
+views                        ``make views``: GDS, CDL and LEF of 8 cells      54 s
+characterisation             ``make liberty``                                 1621 s
+block                        ``make block``: OpenROAD and the stream          9 s
+tests of build/              ``make extracted-tests`` (51 tests, 1 listed     143 s
+                             miss)
+tie distance                 ``make ties``                                    0 s
+datasheets                   ``make datasheets``: 8 pages and pictures        14 s
+mu                           ``make mu``                                      25 s
+study                        ``make study``: the derived point at both        20 s
+                             corners
+sign-off                     ``make signoff``                                 268 s
+sum of the steps                                                              2288 s
+whole run                    ``bash .ci/run``                                 2301 s
+===========================  ===============================================  ==========
+
+The machine was slower on the day of this run than on those of the runs below, so the characterisation of each cell was timed on both frames on the same day. Each figure is one ``python -m hitox.char --jobs 1`` run of the cell with INV_X1, less INV_X1 alone, on one of cores 2 to 7 while others ran the same, from the extracted netlists of commit 1ac9ff3 (first frame) and of 67c3a17 (raised band). Times are in seconds.
+
+================  ==================  ==================  ======
+Cell              First frame         Raised band         Change
+                  tt / ss             tt / ss
+================  ==================  ==================  ======
+INV_X1 alone      9.9 / 9.2           9.7 / 9.4           0%
+TIEL              below 1             below 1
+AOI221_X1         254 / 270           127 / 127           -52%
+AOI221_SPLIT_X1   277 / 286           159 / 174           -41%
+AOI221_NAND_X1    961 / 943           929 / 935           -2%
+AOI221_HARD_X1    408 / 391           399 / 467           +8%
+sum               3811                3336                -12%
+================  ==================  ==================  ======
+
+The unfolded single-stage cells halve their time, because AOI221_X1's extracted netlist holds ten devices instead of nineteen, and AOI221_SPLIT_X1's twelve instead of twenty. AOI221_NAND_X1 and AOI221_HARD_X1 keep their first drawings, so their differences are the machine's (one run each, AOI221_HARD_X1's ss run beside the start of a characterisation on other cores). The whole characterisation is therefore 12% shorter than the first frame's on the same machine. On this day that is 1621 s on two cores. The run of 32b198f took 820 s for the first frame, so this day's machine was about 1.7 to 2.3 times slower for the same work.
+
+The estimate for the whole library scales this run:
+
+============================================  ========  ======================================================
+Step                                          Estimate  From
+============================================  ========  ======================================================
+environment, views, unit tests                3.1 min   this run's 188 s
+characterisation of the eight cells so far    27.0 min  this run's 1621 s
+characterisation of TIEH and BUF_X2           2 min     BUF_X2 at a drive of 2, with smaller steps, at this
+                                                        day's speed
+study's derived point                         0.3 min   this run's 20 s
+block, tests of build/, ties, datasheets, mu  3.5 min   this run's 191 s, with more cells
+sign-off checks                               5 min     this run's 268 s and 30 s for the three new cells
+critical-charge benches                       7.5 min   the plan's 15 core-minutes on two cores
+leakage-per-vector bench                      0.5 min   32 DC operating points a variant and corner
+sum                                           49 min
+============================================  ========  ======================================================
+
+On this day's machine the estimate is above the 45 minutes at which the plan must change, and below the 60-minute limit, so signoff/pending holds the row plan:ci:budget again. Scaled to the speed of the run of 32b198f it is about 27 minutes. The next lever is ngspice's ``reset`` before each edge, about 30% of characterisation (section Runs with the load-only step limit below: 2.2 of the 7.1 CPU-seconds of AOI221_X1's B arc at tt), about 8 minutes on this day's machine.
+
 Run with AOI221_HARD_X1
 -----------------------
 

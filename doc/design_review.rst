@@ -116,11 +116,11 @@ This table follows every fault that was found in the plan before or while it was
      - Comparing only AOI221_X1 and AOI221_SPLIT_X1 credits the move of E to the split. With E in the middle, E's fall delay grows because C‖D keep p2 and its pull-up diffusions on Y, while the second pull-down finger shortens it, so the two effects pull in opposite directions.
      - high
      - A third point, E moved and whole, is derived from AOI221_SPLIT_X1's extracted netlist by removing the second of E's two pull-down halves. The move is read as that point against AOI221_X1 and the split as AOI221_SPLIT_X1 against that point.
-     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 204.6 to 319.7 ps and the split shortens it to 165.5 ps (``python -m hitox.study gain`` on the raised band's sources; 205.0, 354.0 and 182.3 ps on the first frame). The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
+     - hitox.study and tests/test_study.py (the derivation removes the later half and keeps every other line, and fails with no half, one, three, unequal halves or a garbled netlist), tests/test_study_built.py (the one-point runs reproduce AOI221_X1's Liberty, and the derived point's E fall agrees with an own deck within 1%), and doc/split_gain.rst, whose figures doc/cells.rst reads. At tt the move lengthens E's fall delay from 204.6 to 319.7 ps and the split shortens it to 165.5 ps (``python -m hitox.study gain`` on the sources of commit 67c3a17; 205.0, 354.0 and 182.3 ps on the first frame). The critical charge of Y with E holding it low is not measured yet (pending row plan:study:qcrit_e_holds_y_low).
    * - S4.1
      - Against every transient at a 0.25 ps step, the step limit of a tenth of the ramp or 4 ps a unit load, with ngspice's default tolerances, was 0.71% off in transition (AOI221_X1's E with the other inputs low, input fall, 0.4 ns, four loads) and 0.82% in supply charge at tt (1.12% at ss), beyond the characteriser's goals of 0.5% and 1%. ngspice's default chgtol of 1e-14 C is larger than any charge in these cells.
      - medium
-     - The step limit follows the load alone, 3 ps a unit load from 2 to 20 ps, with ``.options trtol=1 chgtol=1e-18``. The worst figures are now 0.43, 0.76 and 0.63 of the delay, transition and energy goals (doc/characterisation.rst, section Step control and windows), at 0.77 to 0.80 of the earlier rule's time.
+     - The step limit follows the load alone, 3 ps a unit load from 2 to 20 ps, with ``.options trtol=1 chgtol=1e-18``. The worst figures were 0.43, 0.76 and 0.63 of the delay, transition and energy goals on the first frame and are 0.30, 0.68 and 0.64 on the raised band (doc/characterisation.rst, section Step control and windows), at 0.77 to 0.80 of the earlier rule's time.
      - tests/test_step_built.py (test_worst_point_meets_the_accuracy_goal, the worst grid points of AOI221_X1's B and E arcs and INV_X1's A arc at both corners against a deck written apart at 0.25 ps, in CI) and its survey of every grid point, and tests/test_char.py (test_step_limit_follows_the_load_within_its_bounds and test_every_arc_transient_runs_with_the_tight_charge_tolerance).
    * - R4.2
      - A relative energy goal cannot hold where the energy is near zero. An output-fall edge of INV_X1 draws a fraction of a femtocoulomb of net supply charge, so a few attocoulombs of step error is several percent of it.

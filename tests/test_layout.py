@@ -47,12 +47,17 @@ def test_drains_above_the_rail_keep_m1_b(frame):
 
 # strips of fingers of different heights
 
-def test_shared_node_takes_the_span_both_fingers_cover(frame):
+def neighbours(frame, gates, spans):
+    """Two columns at the nMOS pitch sharing n1, drawn over the given spans: the cell, centres and nodes."""
     cell = Recorder(frame)
-    columns = [column("A", "Y", "n1"), column("E", "n1", "VSS")]
-    offset, _, steps = spacing(frame, columns)
+    columns = [column(gates[0], "Y", "n1"), column(gates[1], "n1", "VSS")]
+    _, _, steps = spacing(frame, columns)
     centres = [1.0, 1.0 + steps[0]]
-    nodes = strip(cell, columns, centres, steps, "n", [(0.58, 1.18), (0.58, 0.88)])
+    return cell, centres, strip(cell, columns, centres, steps, "n", spans)
+
+
+def test_shared_node_takes_the_span_both_fingers_cover(frame):
+    cell, centres, nodes = neighbours(frame, "AE", [(0.58, 1.18), (0.58, 0.88)])
     assert [(net, low, high) for _, net, low, high in nodes] == [("Y", 0.58, 1.18), ("n1", 0.58, 0.88),
                                                                 ("VSS", 0.58, 0.88)]
     # the taller finger's Activ above the shorter one ends Gat.d from the other's poly
@@ -62,11 +67,7 @@ def test_shared_node_takes_the_span_both_fingers_cover(frame):
 
 
 def test_shorter_finger_above_keeps_gat_d_below(frame):
-    cell = Recorder(frame)
-    columns = [column("E", "Y", "n1"), column("A", "n1", "VSS")]
-    offset, _, steps = spacing(frame, columns)
-    centres = [1.0, 1.0 + steps[0]]
-    nodes = strip(cell, columns, centres, steps, "n", [(0.88, 1.18), (0.58, 1.18)])
+    cell, centres, nodes = neighbours(frame, "EA", [(0.88, 1.18), (0.58, 1.18)])
     assert nodes[1][2:] == (0.88, 1.18)
     lower = [box for box in activ(cell) if box.y1 == pytest.approx(0.88)]
     poly_right = centres[0] + frame.devices["length_n"] / 2
