@@ -418,7 +418,7 @@ The second table is the test's survey, ``pytest -m survey tests/test_step_built.
      - 0.21 (1.6 ns, 8, rise)
      - 0.44 (0.1 ns, 1, rise)
 
-On the raised band (doc/template.rst) the single-stage cells are drawn unfolded and AOI221_NAND_X1 takes new first-stage scales, so the survey was run again for every arc but AOI221_HARD_X1's, whose drawing changed only above its drains: ``pytest -m survey -n 4 -k "survey and not HARD" tests/test_step_built.py`` on the sources and extracted cells of commit 67c3a17 (run before that commit), in 28 minutes on four cores. Every grid point meets the goals. The worst figure is 0.68 of the transition goal, on AOI221_X1's E at tt.
+On the raised band (doc/template.rst) the single-stage cells are drawn unfolded and AOI221_NAND_X1 takes new first-stage scales, so the survey was run again: ``pytest -m survey -n 4 -k "survey and not HARD" tests/test_step_built.py`` on the sources and extracted cells of commit 67c3a17 (run before that commit), in 28 minutes on four cores, and AOI221_HARD_X1's two arcs afterwards on the same extracted cells, in 8 minutes on four cores. Every grid point meets the goals. The worst figure is 0.68 of the transition goal, on AOI221_X1's E at tt.
 
 .. list-table::
    :header-rows: 1
@@ -499,6 +499,26 @@ On the raised band (doc/template.rst) the single-stage cells are drawn unfolded 
      - 0.07 (0.025 ns, 16, rise)
      - 0.23 (0.1 ns, 4, rise)
      - 0.04 (0.05 ns, 8, fall)
+   * - AOI221_HARD_X1 A
+     - tt
+     - 0.16 (0.025 ns, 8, rise)
+     - 0.30 (1.6 ns, 8, rise)
+     - 0.34 (0.4 ns, 1, rise)
+   * - AOI221_HARD_X1 A
+     - ss
+     - 0.07 (0.05 ns, 8, rise)
+     - 0.16 (1.6 ns, 8, rise)
+     - 0.36 (0.4 ns, 1, rise)
+   * - AOI221_HARD_X1 E
+     - tt
+     - 0.24 (0.025 ns, 4, rise)
+     - 0.66 (0.4 ns, 8, rise)
+     - 0.52 (0.1 ns, 1, rise)
+   * - AOI221_HARD_X1 E
+     - ss
+     - 0.11 (0.025 ns, 8, rise)
+     - 0.22 (1.6 ns, 8, rise)
+     - 0.53 (0.05 ns, 1, rise)
 
 The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, with the two points at which an early end of AOI221_X1's falling output missed the energy goal most (table below), so that a falling output's full window stays under test. The test also holds the built Liberty's delay and transition to the characteriser's run at each point.
 
@@ -623,4 +643,4 @@ Guarded cell
 
 AOI221_HARD_X1, drawn as in commit 32b198f, failed the settled check at ss with the 1 ns least window in a run of ``make liberty`` before that commit. Its A arc with B high, at 0.025 ns and two loads, left Y at 0.064 V (2.1% of VDD) when its falling window ended. After Y falls, p1 and p2 go on sharing their charge with it through the pull-ups that are on, and in this cell their diffusion and wiring hold more than in AOI221_X1. An own run of the same deck at one load, continued to 4 ns (a deck that was not committed), read 41, 13.8, 7.4 and 3.3 mV at 1.045, 1.5, 2 and 3 ns. The recipe therefore sets ``SETTLE = 2e-9``, which lengthens the windows at one, two and four loads and leaves those at eight and sixteen loads, which are longer already. tests/test_char.py checks the range of ``SETTLE`` (0.99 and 10.01 ns, a string, None and a boolean fail), the grid's windows with it, and that each cell is run on the windows of its own ``SETTLE``.
 
-The survey of tests/test_step_built.py (``pytest -m survey``) ran AOI221_HARD_X1's A arc (B high, the others low) and E arc (the others low) at every grid point and both corners against 0.25 ps runs, on the sources and extracted cell of commit 31c0b05 with the 2 ns windows. Every point met the goals. The worst figures were 0.25 of the delay goal (E, tt, 0.05 ns, eight loads), 0.53 of the transition goal (E, tt, 0.4 ns, eight loads) and 0.54 of the energy goal (E, ss, 0.05 ns, one load), all with the output rising. The last two points are in the step test that CI runs.
+The survey of tests/test_step_built.py (``pytest -m survey``) ran AOI221_HARD_X1's A arc (B high, the others low) and E arc (the others low) at every grid point and both corners against 0.25 ps runs, on the sources and extracted cell of commit 31c0b05 with the 2 ns windows. Every point met the goals. The worst figures were 0.25 of the delay goal (E, tt, 0.05 ns, eight loads), 0.53 of the transition goal (E, tt, 0.4 ns, eight loads) and 0.54 of the energy goal (E, ss, 0.05 ns, one load), all with the output rising. The last two points are in the step test that CI runs. On the raised band the same two points are still the worst transition and energy, at 0.66 and 0.53 of their goals (table above).

@@ -28,8 +28,7 @@ ARCS = {("AOI221_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
         ("AOI221_HARD_X1", "A"): ({"B": 1, "C": 0, "D": 0, "E": 0}, "B&!C&!D&!E"),
         ("AOI221_HARD_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
 
-# worst grid point of each figure in the survey of every point on the raised band (AOI221_HARD_X1's on
-# the first frame)
+# worst grid point of each figure in the survey of every point on the raised band
 WORST = [
     ("AOI221_X1", "B", "tt", 0.05, 4, "rise", "delay"),
     ("AOI221_X1", "B", "tt", 0.025, 8, "rise", "transition"),
