@@ -2,7 +2,7 @@ import math
 from functools import lru_cache
 
 from hitox import euler, network
-from hitox.layout import Box, Drawing, contact_centres, islands, metal2_column, strip_nets, via1
+from hitox.layout import Box, Drawing, contact_centres, islands, lengthened, metal2_column, strip_nets, via1
 from hitox.schematic import network_devices
 from hitox.template import snap
 
@@ -298,13 +298,12 @@ def rings(cell, left, right, side, ties):
     # and below it.
     wide = rule("cnt_a") + 2 * rule("cnt_c")
     y = snap(high - wide / 2)
-    reach = max(half + rule("m1_c1"), rule("m1_d") / rule("cnt_a") / 2)
-    reach = snap(math.ceil(reach / 0.005 - 1e-9) * 0.005)
     edges = [snap(left + side + cut)]
     for x in ties:
         cell.rect("Activ", x - wide / 2, high - wide, x + wide / 2, high)
         cell.contact(x, y)
-        cell.rect("Metal1", x - reach, y - half, x + reach, y + half)
+        pad = Box(snap(x - half - rule("m1_c1")), snap(y - half), snap(x + half + rule("m1_c1")), snap(y + half))
+        cell.box("Metal1", lengthened(frame, pad, "sides"))
         edges += [snap(x - wide / 2 - cut), snap(x + wide / 2 + cut)]
     edges.append(snap(right - side - cut))
     bottom, top = snap(low + segment + cut), snap(high - segment - cut)

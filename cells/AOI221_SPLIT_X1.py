@@ -1,5 +1,4 @@
 import functools
-import math
 
 from hitox import euler, network
 from hitox.layout import (Box, Drawing, above_rail, contact_centres, diffusion_contacts, drain_limit, gate_column,
@@ -167,7 +166,7 @@ def draw(frame):
         places.setdefault(pin_of[gate], []).append(centres[index])
     low_track = nearest_track(frame, gate_y)
     high_track = snap(low_track + frame.tracks["metal1_pitch"])
-    landing = via_half + rule("v1_c1") - rule("v1_c")
+    landing = rule("v1_a") / 2 + rule("v1_c1")
     spanned = [x for xs_of in places.values() if len(xs_of) > 1 for x in xs_of]
     for pin, found in places.items():
         if pin not in PINS:
@@ -179,9 +178,9 @@ def draw(frame):
                               snap(high_track + via_half)))
         elif min(spanned) < found[0] < max(spanned):
             # lengthened downward, over the p zone, to M1.d
-            x, top = found[0], snap(low_track + via_half)
-            bottom = min(gate_y - half - rule("m1_c1"), top - rule("m1_d") / (2 * landing))
-            box = Box(snap(x - landing), snap(math.floor(bottom / 0.005 + 1e-9) * 0.005), snap(x + landing), top)
+            x = found[0]
+            box = lengthened(frame, Box(snap(x - landing), snap(gate_y - half - rule("m1_c1")), snap(x + landing),
+                                        snap(low_track + via_half)), "down")
             cell.pin(pin, box)
             cell.reach_track(box, low_track)
         else:

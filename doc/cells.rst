@@ -72,7 +72,7 @@ A to E            6.155 to 6.865              each gate contact with its pin ove
 
 The n strip starts at the floor of the n zone, y = 0.58. The n nodes that no wire joins (n1 and n2) have their Metal1 lengthened upward to M1.d (0.09 um2).
 
-Every signal pin holds Via1 access points on the track grid (hitox.access on the committed lef/AOI221_X1.lef):
+Every signal pin holds Via1 access points on the track grid (hitox.access on lef/AOI221_X1.lef of commit 67c3a17):
 
 ====  ================================
 Pin   Access points
@@ -163,13 +163,13 @@ p2      4.54 to 4.70                the two p2 nodes, on the track at 4.62 above
 p1      5.38 to 5.54                the two p1 nodes, on the track at 5.46, over the p2 contacts,
                                     which end M1.b below it
 A, B    6.155 to 6.865              gate contact and pin over the tracks at 6.30 and 6.72
-C, D    6.095 to 6.405              gate contact and pin on the track at 6.30, below the E pin
+C, D    6.09 to 6.405               gate contact and pin on the track at 6.30, below the E pin
 E       6.615 to 6.825              pin on the track at 6.72, joining E1 and E2 past C and D
 ======  ==========================  ==================================================================
 
 The n strip is raised to y = 0.76 to make room for the n1 strap beneath it. Pins are widened where needed to the nearest Metal2 track.
 
-Every signal pin holds Via1 access points on the track grid (hitox.access on the committed lef/AOI221_SPLIT_X1.lef):
+Every signal pin holds Via1 access points on the track grid (hitox.access on lef/AOI221_SPLIT_X1.lef of commit 67c3a17):
 
 ====  ================================
 Pin   Access points
@@ -305,7 +305,7 @@ T4      5.775 to 5.985   cd_y, from its Metal2 to the NAND3's C·D columns
 
 The n strip lies 0.76 above its zone's floor, as in the single-stage cells, to make room for UNDER. Y is the output inverter's drain column, with a bar on the Metal1 track at 2.52 (12.43 to 13.57) for its access points.
 
-Every signal pin holds Via1 access points on the track grid clear of the two Metal2 runs (hitox.access on lef/AOI221_NAND_X1.lef):
+Every signal pin holds Via1 access points on the track grid clear of the two Metal2 runs (hitox.access on lef/AOI221_NAND_X1.lef of commit 67c3a17):
 
 ====  ================================
 Pin   Access points
@@ -457,7 +457,7 @@ p1       9.16, 10.84, 12.52,   4.165 to 5.185   p1 drains right of the break, ov
 
 The LEF declares this Metal2 and its Via1 as obstructions (``OBSTRUCTIONS`` in the recipe). In lef/AOI221_HARD_X1.lef, as of commit 32b198f and on the raised band, fifteen runs at 0.42 or more apart lie near 20 of the cell's 41 Metal2 tracks: 3.60, 4.08, 5.04, 5.52, 8.88, 9.36, 9.84, 10.32, 10.80, 11.28, 11.76, 12.24, 12.72, 13.20, 13.68, 14.16, 15.12, 15.60, 16.08 and 17.52. A wire of 0.20 on any of them would stand closer than M2.b (0.21) to a run, so the router cannot cross the cell on those tracks. No run spans the cell's height, and the other 21 tracks stay free. Because the cell's least width fills its 41 sites, the columns cannot be shifted to put more runs on tracks.
 
-Every signal pin holds Via1 access points on the track grid clear of the Metal2 (hitox.access on the committed lef/AOI221_HARD_X1.lef):
+Every signal pin holds Via1 access points on the track grid clear of the Metal2 (hitox.access on lef/AOI221_HARD_X1.lef of commit 67c3a17):
 
 ====  ================================
 Pin   Access points

@@ -392,11 +392,20 @@ def strip(cell, columns, centres, steps, kind, spans):
     return found
 
 
-def lengthened(frame, metal):
-    """Metal1 over one contact column, lengthened upward to M1.d's least area."""
+def lengthened(frame, metal, toward="up"):
+    """Metal1 lengthened to M1.d's least area, upward, downward, or equally to both sides."""
+    grid = 0.005
+    if toward == "sides":
+        height = metal.y1 - metal.y0
+        half = snap(math.ceil(frame.rule("m1_d") / height / 2 / grid - 1e-9) * grid)
+        return Box(min(metal.x0, snap(metal.cx - half)), metal.y0, max(metal.x1, snap(metal.cx + half)), metal.y1)
     width = metal.x1 - metal.x0
-    height = snap(math.ceil(frame.rule("m1_d") / width / 0.005 - 1e-9) * 0.005)
-    return Box(metal.x0, metal.y0, metal.x1, max(metal.y1, snap(metal.y0 + height)))
+    length = snap(math.ceil(frame.rule("m1_d") / width / grid - 1e-9) * grid)
+    if toward == "up":
+        return Box(metal.x0, metal.y0, metal.x1, max(metal.y1, snap(metal.y0 + length)))
+    if toward == "down":
+        return Box(metal.x0, min(metal.y0, snap(metal.y1 - length)), metal.x1, metal.y1)
+    raise ValueError(f"cannot lengthen Metal1 toward {toward!r}")
 
 
 def strap(cell, xs, y0, y1):

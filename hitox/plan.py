@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 from hitox import build
@@ -25,8 +24,13 @@ class PlannedCell:
         return self
 
 
-def fingers_needed(width, zone):
-    return max(1, math.ceil(width / zone - 1e-9))
+def drawn_cell(name, frame, ringed=False):
+    """A planned cell whose fingers are those its recipe draws."""
+    cell = PlannedCell(name, ringed)
+    for pull in build.recipe(name).networks(frame):
+        for transistor in pull:
+            cell.add(transistor.name, pull.kind, transistor.width, count=transistor.fingers)
+    return cell
 
 
 def planned_cells(frame):
@@ -58,17 +62,8 @@ def planned_cells(frame):
     cells.append(split)
 
     # drawn, so their recipes give the fingers
-    nand = PlannedCell("AOI221_NAND_X1")
-    for pull in build.recipe("AOI221_NAND_X1").networks(frame):
-        for transistor in pull:
-            nand.add(transistor.name, pull.kind, transistor.width, count=transistor.fingers)
-    cells.append(nand)
-
-    hard = PlannedCell("AOI221_HARD_X1", ringed=True)
-    for pull in build.recipe("AOI221_HARD_X1").networks(frame):
-        for transistor in pull:
-            hard.add(transistor.name, pull.kind, transistor.width, count=transistor.fingers)
-    cells.append(hard)
+    cells.append(drawn_cell("AOI221_NAND_X1", frame))
+    cells.append(drawn_cell("AOI221_HARD_X1", frame, ringed=True))
 
     cells.append(
         PlannedCell("BUF_X2").add("MN1", "n", u).add("MP1", "p", wp).add("MN2", "n", 2 * u).add("MP2", "p", 2 * wp)

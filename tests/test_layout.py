@@ -105,8 +105,27 @@ def test_lengthened_metal_reaches_m1_d_by_the_least_step(frame, width, height):
     assert width * (height - 0.005) < frame.rule("m1_d") <= width * height + 1e-12
 
 
-def test_long_metal_is_left_as_it_is(frame):
-    assert lengthened(frame, Box(0, 1.0, 0.16, 2.0)) == Box(0, 1.0, 0.16, 2.0)
+def test_pin_lengthened_downward_keeps_its_top(frame):
+    # 0.29 wide needs 0.315, so the pin of SPLIT's C and D reaches down from 6.405 to 6.09
+    metal = lengthened(frame, Box(2.32, 6.13, 2.61, 6.405), "down")
+    assert (metal.y0, metal.y1) == (6.09, 6.405)
+
+
+def test_pad_lengthened_to_both_sides_keeps_its_centre(frame):
+    # a contact's pad 0.16 high needs 0.5625, so 0.285 to each side of its centre
+    metal = lengthened(frame, Box(6.06, 5.81, 6.32, 5.97), "sides")
+    assert (metal.x0, metal.x1) == (5.905, 6.475)
+    assert (metal.y0, metal.y1) == (5.81, 5.97)
+
+
+def test_unknown_direction_fails(frame):
+    with pytest.raises(ValueError, match="toward 'left'"):
+        lengthened(frame, Box(0, 1.0, 0.16, 1.1), "left")
+
+
+@pytest.mark.parametrize("toward", ["up", "down"])
+def test_long_metal_is_left_as_it_is(frame, toward):
+    assert lengthened(frame, Box(0, 1.0, 0.16, 2.0), toward) == Box(0, 1.0, 0.16, 2.0)
 
 
 # pins reaching a Metal2 track
