@@ -28,7 +28,7 @@ sum of the steps                                                              22
 whole run                    ``bash .ci/run``                                 2301 s
 ===========================  ===============================================  ==========
 
-A second clone, of commit 26ddca6 (the step test on the survey's new worst points, and manuals), ended the same way in 2144 s, with 1532 s of characterisation (while AOI221_HARD_X1's survey ran on four other cores for its first 8 minutes), 108 s of unit tests (867), 118 s of tests of build/ and 241 s of sign-off. A third clone, of commit e8c80ae (AOI221_HARD_X1's survey in the manuals and a test comment), ended the same way in 2097 s on a quiet machine, with 1500 s of characterisation, 96 s of unit tests, 90 s of tests of build/ and 271 s of sign-off.
+A second clone, of commit 26ddca6 (the step test on the survey's new worst points, and manuals), ended the same way in 2144 s, with 1532 s of characterisation (while AOI221_HARD_X1's survey ran on four other cores for its first 8 minutes), 108 s of unit tests (867), 118 s of tests of build/ and 241 s of sign-off. A third clone, of commit e8c80ae (AOI221_HARD_X1's survey in the manuals and a test comment), ended the same way in 2097 s on a quiet machine, with 1500 s of characterisation, 96 s of unit tests, 90 s of tests of build/ and 271 s of sign-off. A fourth clone, of commit 31619e4 (the helpers of a second reading, with every cell's GDS and LEF unchanged), ended the same way in 2307 s, with 1566 s of characterisation, 134 s of unit tests (871), 134 s of tests of build/ and 304 s of sign-off.
 
 The machine was slower on the day of this run than on those of the runs below, so the characterisation of each cell was timed on both frames on the same day. Each figure is one ``python -m hitox.char --jobs 1`` run of the cell with INV_X1, less INV_X1 alone, on one of cores 2 to 7 while others ran the same, from the extracted netlists of commit 1ac9ff3 (first frame) and of 67c3a17 (raised band). Times are in seconds.
 
