@@ -32,21 +32,51 @@ def nearest(index, target):
     return min(range(len(index)), key=lambda position: abs(math.log(index[position] / target)))
 
 
-def lookup(table, slew, load, where):
-    """Value of a table at the grid point nearest the slew and load, with that point's slew and load.
-
-    Slew and load are in the library's own units, and index_1 is taken as the slew.
-    """
+def grid(table, where):
+    """A table's slew index, load index and values, with index_1 taken as the slew."""
     if table.get("index_1") is None or table.get("index_2") is None or table.get("values") is None:
         raise ValueError(f"{where}: the table lacks index_1, index_2 or values")
-    slews = table.get_array("index_1")[0]
-    loads = table.get_array("index_2")[0]
+    slews = [float(value) for value in table.get_array("index_1")[0]]
+    loads = [float(value) for value in table.get_array("index_2")[0]]
     values = table.get_array("values")
     if values.shape != (len(slews), len(loads)):
         raise ValueError(f"{where}: {values.shape[0]} by {values.shape[1]} values on a "
                          f"{len(slews)} by {len(loads)} grid")
+    return slews, loads, values
+
+
+def lookup(table, slew, load, where):
+    """Value of a table at the grid point nearest the slew and load, with that point's slew and load.
+
+    Slew and load are in the library's own units.
+    """
+    slews, loads, values = grid(table, where)
     row, column = nearest(slews, slew), nearest(loads, load)
-    return float(values[row][column]), float(slews[row]), float(loads[column])
+    return float(values[row][column]), slews[row], loads[column]
+
+
+def bracket(index, target, what, where):
+    """Position of the lower of the two index points around the target, and the target's fraction of the way up."""
+    if len(index) < 2 or any(high <= low for low, high in zip(index, index[1:])):
+        raise ValueError(f"{where}: {what} index {index} is not rising with two points or more")
+    if not index[0] <= target <= index[-1]:
+        raise ValueError(f"{where}: {what} {target:g} lies outside the index from {index[0]:g} to {index[-1]:g}")
+    lower = min(len(index) - 2, max(position for position, value in enumerate(index) if value <= target))
+    return lower, (target - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def interpolate(table, slew, load, where):
+    """Bilinear reading of a table between its grid points, as a timing tool reads it inside the index.
+
+    Slew and load are in the library's own units. A point outside the index fails, because the
+    reading would then be an extrapolation.
+    """
+    slews, loads, values = grid(table, where)
+    row, x = bracket(slews, slew, "slew", where)
+    column, y = bracket(loads, load, "load", where)
+    corners = [[float(values[row + i][column + j]) for j in (0, 1)] for i in (0, 1)]
+    return ((1 - x) * (1 - y) * corners[0][0] + x * (1 - y) * corners[1][0]
+            + (1 - x) * y * corners[0][1] + x * y * corners[1][1])
 
 
 @dataclass

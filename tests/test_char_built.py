@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from hitox import char
+from hitox import char, liberty
 
 pytestmark = pytest.mark.built
 
@@ -193,25 +193,6 @@ def test_rise_from_the_operating_point_matches_a_deck_written_apart(tmp_path, co
 
 # interpolation between grid points
 
-def interpolate(indices, values, slew, load):
-    """Bilinear reading of a Liberty table, as a timing tool reads between grid points."""
-    slews, loads = indices
-    row = max(index for index in range(len(slews) - 1) if slews[index] <= slew)
-    column = max(index for index in range(len(loads) - 1) if loads[index] <= load)
-    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    y = (load - loads[column]) / (loads[column + 1] - loads[column])
-    return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
-            + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
-
-
-def test_interpolation_is_linear_in_both_indices():
-    values = [[1.0, 3.0], [5.0, 11.0]]
-    assert interpolate(([0.1, 0.4], [1.0, 2.0]), values, 0.1, 1.0) == pytest.approx(1.0)
-    assert interpolate(([0.1, 0.4], [1.0, 2.0]), values, 0.4, 2.0) == pytest.approx(11.0)
-    assert interpolate(([0.1, 0.4], [1.0, 2.0]), values, 0.25, 1.5) == pytest.approx(5.0)
-    assert interpolate(([0.1, 0.4], [1.0, 2.0]), values, 0.1, 1.5) == pytest.approx(2.0)
-
-
 def test_reading_between_grid_points_matches_a_direct_run(tmp_path):
     """A to Y with B high at tt, 0.2 ns and six unit loads, which lie between grid points.
 
@@ -231,9 +212,7 @@ def test_reading_between_grid_points_matches_a_direct_run(tmp_path):
     for group, edge, key, band in (("cell_rise", "rise", "delay", 0.02), ("cell_fall", "fall", "delay", 0.02),
                                    ("rise_transition", "rise", "transition", 0.04),
                                    ("fall_transition", "fall", "transition", 0.04)):
-        table = timing.get_group(group)
-        indices = (list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0]))
-        read = interpolate(indices, table.get_array("values"), slew, load * 1e12)
+        read = liberty.interpolate(timing.get_group(group), slew, load * 1e12, group)
         print(f"{group}: table {read * 1e3:.2f} ps, direct {direct[edge][key] * 1e3:.2f} ps, "
               f"{(read / direct[edge][key] - 1) * 100:+.2f}%")
         assert read == pytest.approx(direct[edge][key], rel=band), group

@@ -186,10 +186,61 @@ def test_lookup_in_the_study_grid_is_off_the_corners_and_the_diagonal():
     ('values ("40, 41, 42, 43", "50, 51, 52, 53", "60, 61, 62, 63");',
      'values ("40, 41, 42", "50, 51, 52", "60, 61, 62");', "case: 3 by 3 values on a 3 by 4 grid"),
 ])
-def test_garbled_table_fails(tmp_path, old, new, message):
+@pytest.mark.parametrize("reading", [liberty.lookup, liberty.interpolate])
+def test_garbled_table_fails(tmp_path, old, new, message, reading):
     table = delay_table(liberty.read(changed(tmp_path, old, new)), "INV_X1", "A", "cell_rise")
     with pytest.raises(ValueError, match=message):
-        liberty.lookup(table, 100, 10, "case")
+        reading(table, 100, 10, "case")
+
+
+# bilinear reading between grid points
+
+@pytest.mark.parametrize("slew, load, value", [
+    (100, 10, 52.0),
+    (25, 2.5, 40.0),
+    (400, 20, 63.0),
+    # halfway up a slew step and a load step, on a grid load and a grid slew
+    (250, 10, 57.0),
+    (25, 7.5, 41.5),
+    # the middle of a cell, from its four corners
+    (62.5, 3.75, 45.5),
+    # a quarter of the way up the last slew step, three quarters up the last load step
+    (175, 17.5, 55.25),
+])
+def test_interpolation_is_bilinear(slew, load, value):
+    table = delay_table(liberty.read(INVERTER), "INV_X1", "A", "cell_rise")
+    assert liberty.interpolate(table, slew, load, "case") == pytest.approx(value, rel=1e-12)
+
+
+def test_interpolation_reads_each_edge_from_its_own_table():
+    library = liberty.read(INVERTER)
+    rise = liberty.interpolate(delay_table(library, "INV_X1", "A", "cell_rise"), 250, 7.5, "case")
+    fall = liberty.interpolate(delay_table(library, "INV_X1", "A", "cell_fall"), 250, 7.5, "case")
+    assert (rise, fall) == (pytest.approx(56.5, rel=1e-12), pytest.approx(86.5, rel=1e-12))
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (400.001, 10, "slew 400.001 lies outside the index from 25 to 400"),
+    (24.999, 10, "slew 24.999 lies outside the index from 25 to 400"),
+    (100, 20.001, "load 20.001 lies outside the index from 2.5 to 20"),
+    (100, 2.499, "load 2.499 lies outside the index from 2.5 to 20"),
+])
+def test_interpolation_just_outside_the_index_fails(slew, load, message):
+    table = delay_table(liberty.read(INVERTER), "INV_X1", "A", "cell_rise")
+    with pytest.raises(ValueError, match=message):
+        liberty.interpolate(table, slew, load, "case")
+
+
+@pytest.mark.parametrize("old, new", [
+    ('index_1 ("25, 100, 400");\n          index_2 ("2.5, 5, 10, 20");\n          values ("40',
+     'index_1 ("400, 100, 25");\n          index_2 ("2.5, 5, 10, 20");\n          values ("40'),
+    ('index_1 ("25, 100, 400");\n          index_2 ("2.5, 5, 10, 20");\n          values ("40',
+     'index_1 ("25, 100, 100");\n          index_2 ("2.5, 5, 10, 20");\n          values ("40'),
+])
+def test_interpolation_needs_a_rising_index(tmp_path, old, new):
+    table = delay_table(liberty.read(changed(tmp_path, old, new)), "INV_X1", "A", "cell_rise")
+    with pytest.raises(ValueError, match="slew index .* is not rising"):
+        liberty.interpolate(table, 100, 10, "case")
 
 
 # pin capacitance against a matched cell
