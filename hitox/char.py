@@ -34,7 +34,7 @@ CORNERS = {
 }
 
 # grid: full-swing ramp times in ns, loads in INV_X1 inputs
-SLEWS = (0.025, 0.05, 0.1, 0.4, 1.6)
+SLEWS = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 FANOUTS = (1, 2, 4, 8, 16)
 NOMINAL = (liberty.NOMINAL_SLEW, liberty.NOMINAL_FANOUT)
 DELAY_TEMPLATE = f"delay_{len(SLEWS)}x{len(FANOUTS)}"
@@ -271,7 +271,7 @@ def arc_deck(cell, pin, side, corner, points, options=()):
             into = "rise" if output_rises(cell, pin, side, edge) else "fall"
             if into == "rise" and cell.early_rise:
                 # a falling output's inner nodes go on drawing supply charge after it arrives, so only a rise ends early
-                lines.append(f"stop when time > {point.ramp_end:.6g} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
+                lines.append(f"stop when time > {rounded_up(point.ramp_end)} when {out} > {(1 - RISE_BAND) * vdd:.6g}")
             lines.append(f"tran {step_limit(point.fanout, cell.drive) * 1e15:.0f}f {point.stop:.6g}")
             trig = "rise" if edge == "r" else "fall"
             name = f"{edge}_{index}"
@@ -284,6 +284,16 @@ def arc_deck(cell, pin, side, corner, points, options=()):
                       f"let tlast_{name} = time[length(time)-1]", f"print tlast_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def rounded_up(time, digits=6):
+    """A time written to six significant digits, never below itself beyond float noise.
+
+    A ramp whose slew has more digits would otherwise end after its stop condition's time, and a
+    rising output could then halt on the ramp.
+    """
+    unit = 10.0 ** (math.floor(math.log10(time)) - digits + 1)
+    return f"{math.ceil(time / unit - 1e-9) * unit:.{digits}g}"
 
 
 def stop_times(cell, pin, side, points):

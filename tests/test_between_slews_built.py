@@ -174,3 +174,27 @@ def test_survey_between_grid_points(tmp_path, cell_name, pin, corner):
         rows += compared(timing_group(library, cell_name, pin, None), slowest, f"{cell_name} {pin} slowest at {corner}")
     misses = report(rows, False)
     assert not misses, f"{len(misses)} of {len(rows)} readings outside 5% or 2 ps"
+
+
+@pytest.mark.built
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending row plan:review:default_transition")
+def test_default_transition_holds_where_the_slowest_state_changes(tmp_path):
+    """AOI221_SPLIT_X1's default E group read at 1.131 ns and one unit load at tt, against the slowest of
+    its side states simulated there.
+
+    The state with the greatest fall delay changes from A&!B&!C&!D at 0.8 ns to !A&!B&!C&!D at
+    1.6 ns. The two delays lie within 1.5% of each other there and the two fall transitions 16 to
+    17% apart, so the default transition table steps between the grid points whatever the index.
+    """
+    library = shipped("tt")
+    cell = char.load_cell("AOI221_SPLIT_X1", EXTRACTED)
+    timing = timing_group(library, "AOI221_SPLIT_X1", "E", None)
+    pairs = load_points(library, timing, False)[:1]
+    sides = [side for pin, side, _ in cell.arcs() if pin == "E"]
+    runs = [simulated(tmp_path / f"side_{index}", cell, "E", side, "tt", [0.8 * 2 ** 0.5], pairs)[0]
+            for index, side in enumerate(sides)]
+    slew, load = runs[0][:2]
+    slowest = [(slew, load, char.slowest([entry for _, _, entry in runs]))]
+    rows = [row for row in compared(timing, slowest, "AOI221_SPLIT_X1 E slowest at tt") if row[1] == "fall_transition"]
+    misses = report(rows, True)
+    assert not misses, misses

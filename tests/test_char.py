@@ -102,18 +102,24 @@ def test_nominal_point_is_the_grid_point_at_a_tenth_of_a_nanosecond_and_four_loa
     assert (point.slew, point.fanout) == (0.1, 4)
 
 
-@pytest.mark.parametrize("target, expected", [(0.19, 0.1), (0.21, 0.4)])
+# 0.1414 ns is the log-scale midpoint of 0.1 and 0.2 ns
+@pytest.mark.parametrize("target, expected", [(0.141, 0.1), (0.142, 0.2)])
 def test_nominal_slew_rounds_in_log_scale(monkeypatch, target, expected):
     monkeypatch.setattr(char, "NOMINAL", (target, 4))
     points = char.grid(2.7e-15)
     assert points[char.nominal_index(points)].slew == expected
 
 
+def test_slew_index_steps_by_at_most_a_factor_of_two():
+    # delay bends with slew, so a longer step lets the straight line between points fall more than 5% below it
+    assert all(high / low <= 2 + 1e-12 for low, high in zip(char.SLEWS, char.SLEWS[1:]))
+
+
 def test_grid_spans_one_to_sixteen_loads_with_room_to_settle():
     points = char.grid(2.7e-15)
-    assert len(points) == 25
+    assert len(points) == 35
     assert {point.fanout for point in points} == {1, 2, 4, 8, 16}
-    assert {point.slew for point in points} == {0.025, 0.05, 0.1, 0.4, 1.6}
+    assert {point.slew for point in points} == {0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6}
     for point in points:
         assert point.stop - point.first >= point.slew * 1e-9 + char.SETTLE_LEAST - 1e-15
         assert point.stop - point.first >= point.slew * 1e-9 + char.settle_time(point.load) - 1e-12
@@ -224,6 +230,33 @@ def test_only_a_rising_output_halts_and_only_after_the_ramp():
     assert before == ["delete all", "stop when time > 4.5e-11 when v(y) > 3.2835"] * 2
     cleared = [lines[index - 2] for index, line in enumerate(lines) if line.startswith("tran ")]
     assert cleared[1::2] == ["delete all"] * 2
+
+
+@pytest.mark.parametrize("slew, written", [
+    (0.8, "8.2e-10"),
+    (1.6, "1.62e-09"),
+    # the geometric midpoints of 0.8 and 1.6 ns and of 0.05 and 0.1 ns
+    (2 ** 0.5 * 0.8, "1.15138e-09"),
+    (0.1 * 2 ** -0.5, "9.07107e-11"),
+])
+def test_halt_condition_never_lies_on_the_ramp(slew, written):
+    point = char.point(slew, 1, 2.734e-15)
+    lines = char.arc_deck(inverter(), "A", {}, char.CORNERS["tt"], [point]).splitlines()
+    [condition] = [line for line in lines if line.startswith("stop when")]
+    assert condition.split()[4] == written
+    assert float(written) >= point.ramp_end * (1 - 1e-15)
+
+
+@pytest.mark.parametrize("time, written", [
+    (4.5e-11, "4.5e-11"),
+    (2e-11 + 0.025e-9, "4.5e-11"),
+    (1.2345601e-9, "1.23457e-09"),
+    (1.2345649e-9, "1.23457e-09"),
+    (1.23456e-9, "1.23456e-09"),
+    (9.999991e-10, "1e-09"),
+])
+def test_rounded_up_keeps_six_digits_and_never_goes_below(time, written):
+    assert char.rounded_up(time) == written
 
 
 # settled start of every edge

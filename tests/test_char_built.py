@@ -194,13 +194,13 @@ def test_rise_from_the_operating_point_matches_a_deck_written_apart(tmp_path, co
 # interpolation between grid points
 
 def test_reading_between_grid_points_matches_a_direct_run(tmp_path):
-    """A to Y with B high at tt, 0.2 ns and six unit loads, which lie between grid points.
+    """A to Y with B high at tt, 0.3 ns and six unit loads, which lie between grid points.
 
     Delays must come within 2% and slews within 4% of a direct run at that point.
     """
     timing, unit = built_arc("tt", "AOI221_X1", "A", "B&!C&!D&!E")
     unit *= 1e-12
-    slew, fanout = 0.2, 6
+    slew, fanout = 0.3, 6
     assert slew not in char.SLEWS and fanout not in char.FANOUTS
 
     cell = char.load_cell("AOI221_X1", EXTRACTED.parent)

@@ -28,32 +28,32 @@ ARCS = {("AOI221_X1", "B"): ({"A": 1, "C": 0, "D": 0, "E": 0}, "A&!C&!D&!E"),
         ("AOI221_HARD_X1", "A"): ({"B": 1, "C": 0, "D": 0, "E": 0}, "B&!C&!D&!E"),
         ("AOI221_HARD_X1", "E"): ({"A": 0, "B": 0, "C": 0, "D": 0}, "!A&!B&!C&!D")}
 
-# worst grid point of each figure in the survey of every point on the raised band
+# worst grid point of each figure in the survey of every point on the raised band, with the slews 0.2 and 0.8 ns
 WORST = [
     ("AOI221_X1", "B", "tt", 0.05, 4, "rise", "delay"),
-    ("AOI221_X1", "B", "tt", 0.025, 8, "rise", "transition"),
+    ("AOI221_X1", "B", "tt", 0.8, 4, "rise", "transition"),
     ("AOI221_X1", "B", "tt", 0.1, 1, "rise", "energy"),
     ("AOI221_X1", "B", "ss", 0.05, 4, "rise", "delay"),
     ("AOI221_X1", "B", "ss", 1.6, 8, "rise", "transition"),
     ("AOI221_X1", "B", "ss", 1.6, 1, "rise", "energy"),
     ("AOI221_X1", "E", "tt", 0.05, 8, "rise", "delay"),
-    ("AOI221_X1", "E", "tt", 0.4, 8, "rise", "transition"),
+    ("AOI221_X1", "E", "tt", 0.2, 4, "rise", "transition"),
     ("AOI221_X1", "E", "tt", 0.1, 1, "rise", "energy"),
     ("AOI221_X1", "E", "ss", 0.025, 4, "rise", "delay"),
     ("AOI221_X1", "E", "ss", 0.4, 4, "rise", "transition"),
     ("AOI221_X1", "E", "ss", 0.1, 1, "rise", "energy"),
     ("INV_X1", "A", "tt", 0.05, 4, "rise", "delay"),
-    ("INV_X1", "A", "tt", 0.4, 4, "rise", "transition"),
+    ("INV_X1", "A", "tt", 0.8, 8, "rise", "transition"),
     ("INV_X1", "A", "tt", 0.4, 16, "fall", "energy"),
     ("INV_X1", "A", "ss", 0.025, 4, "rise", "delay"),
     ("INV_X1", "A", "ss", 0.4, 8, "rise", "transition"),
-    ("INV_X1", "A", "ss", 0.4, 8, "fall", "energy"),
+    ("INV_X1", "A", "ss", 0.8, 8, "fall", "energy"),
     # where a falling output's window, ended early, missed the energy goal most
     ("AOI221_X1", "B", "tt", 0.1, 8, "fall", "energy"),
     ("AOI221_X1", "E", "tt", 0.4, 1, "fall", "energy"),
     # the worst transitions of the staged cell, whose output is 2.6 INV_X1
-    ("AOI221_NAND_X1", "A", "tt", 0.05, 4, "rise", "transition"),
-    ("AOI221_NAND_X1", "A", "ss", 1.6, 8, "rise", "transition"),
+    ("AOI221_NAND_X1", "A", "tt", 0.8, 4, "rise", "transition"),
+    ("AOI221_NAND_X1", "A", "ss", 0.8, 8, "rise", "transition"),
     ("AOI221_NAND_X1", "E", "tt", 1.6, 4, "rise", "transition"),
     ("AOI221_NAND_X1", "E", "ss", 0.1, 4, "rise", "transition"),
     # where its step limit from the load alone and an early end of its rising output missed most
