@@ -37,7 +37,7 @@ The Liberty header states these conventions, and sign-off's arcs check simulates
    * - Input waveform
      - straight ramp from rail to rail, its duration equal to the table's slew
    * - Slews
-     - 0.025, 0.05, 0.1, 0.4 and 1.6 ns
+     - 0.025, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns, each twice the one before
    * - Loads
      - 1, 2, 4, 8 and 16 unit loads, ideal capacitors
    * - Unit load
@@ -53,12 +53,12 @@ The Liberty header states these conventions, and sign-off's arcs check simulates
    * - Energy
      - supply energy over each edge's window, less the leakage of the state after the edge and, where the output rises, the load's charge at the window's end times VDD; the mean over side states, as ``internal_power`` of the output pin
 
-0.1 ns and four unit loads are grid points, because the specify blocks, the datasheets and the comparison read there. Physical-only cells (TAP, FILL1) appear with their area only.
+0.1 ns and four unit loads are grid points, because the specify blocks, the datasheets and the comparison read there. Adjacent slews differ by a factor of two, because delay bends with input slew, and across a step of four the straight line that a timing tool draws between two grid points falls more than 5% below the transistors (section Interpolation between grid points). Physical-only cells (TAP, FILL1) appear with their area only.
 
 Runs
 ----
 
-For each cell and corner, one ngspice process computes every input vector's operating point, and one process for each arc (a pin and a side state) runs the whole 5 by 5 grid. Each grid point takes two transients, one for each input edge. A transient begins at the DC operating point of the vector before its edge (no ``uic``), holds the input for 20 ps and then ramps it. Between transients the process changes the slew, load and edge direction with ``alterparam`` and ``reset``.
+For each cell and corner, one ngspice process computes every input vector's operating point, and one process for each arc (a pin and a side state) runs the whole 7 by 5 grid. Each grid point takes two transients, one for each input edge. A transient begins at the DC operating point of the vector before its edge (no ``uic``), holds the input for 20 ps and then ramps it. Between transients the process changes the slew, load and edge direction with ``alterparam`` and ``reset``.
 
 Inner nodes of a series stack keep the charge of an earlier edge for a long time. A pull-up node that only pMOS devices pull low stalls near their threshold and then decays over microseconds, so an edge measured shortly after another one starts from a state that slow-control inputs, which sit still for seconds, never leave. Starting from the operating point gives the settled state that the tables must hold.
 
@@ -68,26 +68,22 @@ A run counts only if ngspice exits with status 0, its log holds no error and no 
 
 .. list-table:: Transients a corner
    :header-rows: 1
-   :widths: 20 14 22 22
+   :widths: 24 10 24
 
    * - Cell
      - Arcs
-     - Transients, 5 by 5, one an edge
-     - Before: 7 by 7, two edges a transient
+     - Transients, 7 by 5, one an edge
    * - INV_X1
      - 1
-     - 50
-     - 49
-   * - AOI221_X1
+     - 70
+   * - each AOI221 variant
      - 21
-     - 1050
-     - 1029
+     - 1470
    * - unit load (INV_X1)
      - 1
      - 2
-     - 1
 
-TIEL has no arc, and its leakage is one operating point. The transients are shorter than before, because each holds one edge. On one core each, with the four runs pinned to their own cores of the eight-core machine at the same time, AOI221_X1's B arc with A high cost 18.3 s at tt and 20.5 s at ss on the sources of commit 694ef3e, against 19.6 s and 20.2 s for the 5 by 5 grid in the earlier two-edge runs (the characteriser of commit 11714f3 with the grid changed) and 34.7 s and 35.0 s for its 7 by 7 grid. INV_X1's arc cost 2.5 s and 2.7 s against 2.8 s and 2.8 s. One edge of the extracted AOI221_X1 therefore costs about 0.39 core-seconds and one of INV_X1 about 0.05.
+TIEL has no arc, and its leakage is one operating point. doc/ci_budget.rst gives the characterisation time of the library and of each cell.
 
 ``make liberty`` extracts the cells, runs both corners into build/lib and writes build/verilog/hitox33.v. ``make update-views`` copies them over lib/ and verilog/, and sign-off's rebuilt check holds the committed files to the built ones within 1% or 0.5 ps.
 
@@ -99,7 +95,7 @@ Verilog specify delays
 Results
 -------
 
-The figures below come from the Liberty files that the characteriser of commit 77f700d wrote on its sources with ``make liberty``'s commands (unit load 2.735 fF), which that commit also committed. Against the Liberty of commit 694ef3e, INV_X1's figures moved by 0.2 ps or less.
+The figures below are read from the Liberty files that ``make liberty`` wrote on the sources of commit 5572585 (unit load 2.895 fF), which that commit also committed.
 
 .. list-table:: INV_X1 at 0.1 ns and four unit loads
    :header-rows: 1
@@ -111,89 +107,115 @@ The figures below come from the Liberty files that the characteriser of commit 7
      - ss rise
      - ss fall
    * - delay (ps)
-     - 106.4
-     - 143.2
-     - 155.3
-     - 203.2
+     - 110.7
+     - 149.5
+     - 162.2
+     - 212.4
    * - output slew (ps)
-     - 193.4
-     - 260.4
-     - 307.5
-     - 384.4
+     - 203.9
+     - 274.4
+     - 323.8
+     - 405.1
 
-INV_X1's pin A has 2.735 fF at tt and 2.643 fF at ss. Its leakage is 0.152 pW with A low and 0.523 pW with A high at tt, and 13.6 and 66.3 pW at ss. With a ramp input the pull-down of INV_X1 is 35% slower than its pull-up at the nominal point, while the FO4 chain that sets mu (doc/mu.rst) has them within 6%, because the chain's real input edges load the two devices differently from a ramp.
+INV_X1's pin A has 2.895 fF at tt and 2.803 fF at ss. Its leakage is 0.152 pW with A low and 0.523 pW with A high at tt, and 13.6 and 66.3 pW at ss. With a ramp input the pull-down of INV_X1 is 35% slower than its pull-up at the nominal point, while in the FO4 chain that sets mu (doc/mu.rst) the extracted INV_X1 of commit 5572585 rises 6.2% faster than it falls (``python -m hitox.mu --netlist build/extracted/INV_X1.spice``), because the chain's real input edges load the two devices differently from a ramp.
 
-AOI221_X1 has 21 arcs a corner: three side states for each of A to D and nine for E, each with its ``when``, and a default arc a pin that holds the slowest state at every grid point. Its leakage covers all 32 input vectors. Its figures at the nominal point are in doc/datasheets/AOI221_X1.rst, which also sets A against B and C against D for the latest-input rule.
+Each AOI221 variant has 21 arcs a corner: three side states for each of A to D and nine for E, each with its ``when``, and a default arc a pin that holds the slowest state at every grid point. The leakage covers all 32 input vectors. The figures at the nominal point are in the datasheets (doc/datasheets), which also set A against B and C against D for the latest-input rule.
 
-The settled start lengthens the rise delays of AOI221_X1, whose output rises through the pull-up stack. Every fall delay stays within 0.1 ps of the earlier Liberty.
+Because every edge starts from the operating point, a rise of AOI221_X1 through its pull-up stack is slower than the same edge shortly after an earlier one. ``tests/test_char_built.py`` (test_rise_from_the_operating_point_matches_a_deck_written_apart) compares three rises at 0.1 ns and four unit loads with an own deck from the operating point and with the same deck after a 10 ns hold, on the Liberty of commit 5572585.
 
 .. list-table:: AOI221_X1 rise delay at 0.1 ns and four unit loads (ps)
    :header-rows: 1
    :widths: 26 18 18 18
 
    * - Arc
-     - Liberty of 11714f3 (falling edge 1.37 ns after the rising one)
+     - Liberty
+     - Own deck, from the operating point
      - Own deck, 10 ns hold
-     - Liberty of 694ef3e (from the operating point)
    * - A to Y, B high, tt
-     - 151.1
-     - 153.4
-     - 156.4
+     - 159.2
+     - 159.1
+     - 156.2
    * - B to Y, A high, tt
-     - 158.1
-     - 160.4
-     - 163.4
+     - 165.7
+     - 165.6
+     - 162.8
    * - B to Y, A high, ss
-     - 235.5
-     - 241.2
-     - 244.6
+     - 246.9
+     - 246.8
+     - 243.5
 
-The 10 ns hold column comes from the deck of ``tests/test_char_built.py`` (test_rise_from_the_operating_point_matches_a_deck_written_apart) on the Liberty of commit 694ef3e, whose deck started from the same operating point gives 156.4, 163.4 and 244.6 ps. At the operating point p1 lies at 0.904 V in the schematic (``tests/test_char.py``). The short history was 3.2 to 3.7% optimistic here, and the 10 ns hold still 1.4 to 1.9%.
+At the operating point p1 lies at 0.904 V in the schematic (``tests/test_char.py``). After a 10 ns hold p1 and p2 are still well above it, so the same rise comes out 1.3 to 1.8% faster.
 
 Interpolation between grid points
 ---------------------------------
 
-A timing tool reads between grid points by bilinear interpolation. At 0.2 ns and six unit loads, which are not grid points, the typical table of AOI221_X1's A arc with B high was read this way and compared with a direct run of the characteriser at that point (``tests/test_char_built.py``, test_reading_between_grid_points_matches_a_direct_run, at commit 694ef3e).
+A timing tool reads between grid points by bilinear interpolation, and ``hitox.liberty.interpolate`` reads a table the same way. The specification bounds every reading inside a table's index to 5% or 2 ps of a new simulation, so the slews step by a factor of two. ``tests/test_between_slews_built.py`` (test_shipped_tables_hold_between_slews, in CI) reads the shipped Liberty of each corner at the geometric midpoint of every pair of adjacent slews, at one unit load, for INV_X1's A arc and AOI221_X1's E arc with A and C high. It compares each delay and transition with the characteriser's own run at that point, against 5% of the simulation or 2 ps, whichever is larger.
 
-.. list-table::
+.. list-table:: Worst reading of each case, as a share of the bound (table against simulation)
    :header-rows: 1
-   :widths: 24 16 16 14 16
+   :widths: 24 8 34 34
 
-   * - Table
-     - Interpolated (ps)
-     - Direct run (ps)
-     - Error
-     - Accepted
-   * - cell_rise
-     - 195.01
-     - 197.93
-     - -1.48%
-     - 2%
-   * - cell_fall
-     - 329.69
-     - 327.92
-     - +0.54%
-     - 2%
-   * - rise_transition
-     - 294.15
-     - 290.23
-     - +1.35%
-     - 4%
-   * - fall_transition
-     - 564.12
-     - 565.37
-     - -0.22%
-     - 4%
+   * - Arc
+     - Corner
+     - Slews 0.025, 0.05, 0.1, 0.4, 1.6 ns (commit bd57102)
+     - Slews by two (commit 5572585)
+   * - INV_X1 A
+     - tt
+     - 1.22, rise at 0.8 ns (100.4 against 106.9 ps)
+     - 0.33, rise at 1.131 ns (118.0 against 120.0 ps)
+   * - INV_X1 A
+     - ss
+     - 1.19, rise at 0.8 ns (129.1 against 137.3 ps)
+     - 0.36, rise transition at 0.283 ns (142.2 against 144.8 ps)
+   * - AOI221_X1 E, A&!B&C&!D
+     - tt
+     - 1.42, rise at 0.8 ns (126.1 against 135.7 ps)
+     - 0.41, rise at 1.131 ns (142.6 against 145.6 ps)
+   * - AOI221_X1 E, A&!B&C&!D
+     - ss
+     - 1.28, rise at 0.8 ns (173.5 against 185.4 ps)
+     - 0.52, rise transition at 0.566 ns (309.4 against 317.7 ps)
+
+Every grid point of the former index kept its value to the last printed digit in the rewritten tables, so the Verilog specify delays, the pin capacitances and the leakage are unchanged.
+
+The test's survey (``pytest -m survey -n 6 tests/test_between_slews_built.py``, 26 minutes on six cores, on the Liberty and extracted cells of commit 5572585) reads every side state's table and every pin's default table of INV_X1 and the four AOI221 variants, at every slew midpoint on every load column and at every load midpoint, 54 points a table, and simulates each side state there. The default table is compared with the state whose simulated delay is the greatest at the point, with that state's own transition, as the characteriser builds it. Every side state's table lies inside the bound at both corners, the worst at 0.86 of it (AOI221_X1's E rise with the other inputs low, 1.131 ns and 1.41 unit loads, tt, 4.3% below the simulation).
+
+.. list-table:: Worst side-state reading a cell, as a share of the bound
+   :header-rows: 1
+   :widths: 22 38 38
+
+   * - Cell
+     - tt
+     - ss
+   * - INV_X1
+     - 0.56, rise at 1.131 ns
+     - 0.56, rise at 1.131 ns
+   * - AOI221_X1
+     - 0.86, E rise at 1.131 ns
+     - 0.73, E rise transition at 0.283 ns
+   * - AOI221_SPLIT_X1
+     - 0.83, C rise transition at 0.283 ns
+     - 0.59, D rise transition at 0.566 ns
+   * - AOI221_NAND_X1
+     - 0.20, B fall at 1.131 ns
+     - 0.18, E rise at 1.131 ns
+   * - AOI221_HARD_X1
+     - 0.58, E rise at 1.131 ns
+     - 0.52, E rise at 1.131 ns
+
+The default tables miss on their transition at 1.131 ns. AOI221_SPLIT_X1's E fall transition reads 8.2% below the simulated slowest state at tt and one unit load (1.65 of the bound) and 7.9% at ss, AOI221_X1's C and D 6.2% and 5.6% at tt, and AOI221_HARD_X1's D comes within 0.95 of the bound. The cause is not the index. The state with the greatest fall delay of AOI221_SPLIT_X1's E changes from A&!B&!C&!D at 0.8 ns to !A&!B&!C&!D at 1.6 ns, whose delays lie within 1.5% of each other there while their fall transitions lie 16 to 17% apart, so the default transition steps between the two grid points. Every default delay lies inside the bound. test_default_transition_holds_where_the_slowest_state_changes holds the case at tt as a listed miss (signoff/pending, plan:review:default_transition).
+
+test_reading_between_grid_points_matches_a_direct_run reads AOI221_X1's A arc with B high at 0.3 ns and six unit loads, between grid points in both indices, and holds it to a direct run within 2% in delay and 4% in transition. On the Liberty of commit 5572585 the rise delay reads 209.30 ps against 210.39 ps (-0.52%), the fall delay 365.92 against 365.57 ps (+0.09%), the rise transition 309.60 against 306.81 ps (+0.91%) and the fall transition 603.76 against 604.57 ps (-0.13%).
 
 Sign-off's arcs check
 ---------------------
 
-Sign-off's arcs check simulates one point of each table again under the configuration's own [spice] section, which signoff/hitox33.toml leaves out, so the project keeps no copy of that simulation. In the two-core CI run of commit 2a23b2b all 353 items passed. Each delay and slew that it compared with one run of its own lay within 0.21% and 0.49% of the table (INV_X1's fall at 0.1 ns and 16 unit loads, 466.5 ps against 467.5 ps, and its slew, 979.4 ps against 984.2 ps). INV_X1's pin capacitance agreed within 0.2% and every leakage state within 0.1%. The rise plus fall energy agreed within 0.6% for INV_X1 and 4.7% for AOI221_X1 (136.9 fJ in the table against 130.8 fJ from pin D at 25 ps and one unit load, at tt).
+Sign-off's arcs check simulates one point of each table again under the configuration's own [spice] section, which signoff/hitox33.toml leaves out, so the project keeps no copy of that simulation. In the two-core CI run of commit 5572585 all 929 items passed: 420 delays and 420 slews at slews from 25 to 800 ps, 42 pin capacitances, 37 leakage states and 10 energies. Each delay and slew that it compared with one run of its own lay within 0.25% and 0.63% of the table (INV_X1's fall at ss, 25 ps and eight unit loads, 366.0 ps against 366.9 ps, and AOI221_NAND_X1's E fall slew with the other inputs low at ss, 0.1 ns and one unit load, 95.24 ps against 95.84 ps). Every pin capacitance agreed within 0.11%. The rise plus fall energy, which the table holds as a mean over side states, agreed within 0.1% for INV_X1 and within 0.0% to 15.7% for the AOI221 variants (AOI221_SPLIT_X1 at ss, 57.29 fJ in the table against 67.92 fJ from pin D at 25 ps and one unit load).
 
 Second opinions
 ---------------
 
-``tests/test_char_built.py`` runs after ``make liberty`` and compares the typical Liberty of the extracted INV_X1 and AOI221_X1 with hand figures and with decks written apart from the characteriser. The oxide thicknesses are the kit's toxo (7.43 nm for sg13_hv_nmos, 6.95 nm for sg13_hv_pmos). The figures are those of commit 694ef3e.
+``tests/test_char_built.py`` runs after ``make liberty`` and compares the typical Liberty of the extracted INV_X1 and AOI221_X1 with hand figures and with decks written apart from the characteriser. The oxide thicknesses are the kit's toxo (7.43 nm for sg13_hv_nmos, 6.95 nm for sg13_hv_pmos). The figures are those of commit 5572585.
 
 .. list-table::
    :header-rows: 1
@@ -206,31 +228,31 @@ Second opinions
      - Accepted
    * - INV_X1 pin A capacitance
      - Cox·(Wn·Ln + Wp·Lp) plus the extracted wiring on A
-     - 3.411 fF
-     - 2.732 fF
+     - 3.571 fF
+     - 2.895 fF
      - 0.65 to 1.0 of hand
    * - INV_X1 fall delay, 25 ps, 4 loads
      - 0.69·Rn·(C_load + wiring on Y), Rn = 0.75·VDD/Idsat_n of a 0.30 um nMOS
-     - 0.121 ns
-     - 0.133 ns
+     - 0.127 ns
+     - 0.139 ns
      - 0.83 to 1.33 of hand
    * - INV_X1 rise delay, 25 ps, 4 loads
      - the same with Rp of the 1.025 um pMOS
-     - 0.075 ns
-     - 0.092 ns
+     - 0.079 ns
+     - 0.097 ns
      - 0.83 to 1.33 of hand
    * - AOI221_X1 rise, 0.1 ns, 4 loads: B with A high at tt and ss, A with B high at tt
      - own deck from the same operating point, 1 ps step limit
-     - 163.4, 244.6 and 156.4 ps
-     - 163.4, 244.6 and 156.4 ps
+     - 165.6, 246.8 and 159.1 ps
+     - 165.7, 246.9 and 159.2 ps
      - within 0.5%
    * - INV_X1 internal energy, 0.1 ns, 4 loads
      - own deck from the operating point, supply energy over the edge less C·V² on the rising output and the DC leakage of the state after the edge (``tests/test_energy_built.py``)
-     - 23.89 fJ rise, -6.70 fJ fall
-     - 23.91 fJ, -6.61 fJ
+     - 24.88 fJ rise, -7.64 fJ fall
+     - 24.80 fJ, -7.64 fJ
      - within 1 fJ on each edge
 
-The rising and falling edges' energies lie 30.6 fJ apart and half of the load's C·V² is 60 fJ, so a swapped edge, a halved figure or C·V² taken off the wrong edge falls outside the 1 fJ band. The falling output's energy is negative because the supply takes back the charge that the rising input couples onto VDD through the pMOS gate, and the rising output draws it again. Sign-off compares only the sum of the two edges.
+The rising and falling edges' energies lie 32.4 fJ apart and half of the load's C·V² is 63 fJ, so a swapped edge, a halved figure or C·V² taken off the wrong edge falls outside the 1 fJ band. The falling output's energy is negative because the supply takes back the charge that the rising input couples onto VDD through the pMOS gate, and the rising output draws it again. Sign-off compares only the sum of the two edges.
 
 The hand capacitance runs high because a channel holds charge only above its threshold. The hand delays run low because the drain junctions are left out. The saturation currents are those of the mu bench (tech/mu.toml). A factor of 2 or an edge compared with the other edge's device falls outside each band.
 
@@ -249,6 +271,7 @@ The unit tests (``tests/test_char.py``, ``tests/test_char_limits.py``, ``tests/t
 - the step limit is 3 ps a unit load, 18 ps at six loads and 20 ps from seven, and 2 ps at none, and every arc deck carries ``trtol=1`` and ``chgtol=1e-18``; on an output of 2.7 INV_X1 it is 2 ps at one and two loads and 18 ps at sixteen, and the drive that turns 16 loads from 20 ps to 19 ps lies between 2.46 and 2.47;
 - ``on_step`` holds within a thousandth of a whole number of steps and not at 0.0011, and a window end that lies on a whole number of steps from zero (120 ps and 1881 ps at 2.001 ps) is moved on to 2002 ps;
 - a stop condition stands only before a rising output's transient and only after its ramp; a rising output that ends early passes 0.49% from VDD and fails 0.51% from it, a falling output that ends early fails, and an early rise takes off the load's charge at its end; a cell with ``INNER_STAGES`` declares no stop condition, and its rising output fails if it ends early; a ``DRIVE`` below 0.5 or above 16 INV_X1, or one that is not a number, fails;
+- a rising output's stop condition is written rounded up at six digits, so that with a slew of many digits (0.8·√2 ns) it still lies at or after the ramp's end;
 - ``hitox.spice`` accepts a halt only where the deck declares it, the log shows its stop condition met and the transient ends inside its declared span, and fails an early end that no stop condition explains.
 
 Step control and windows
@@ -519,6 +542,50 @@ On the raised band (doc/template.rst) the single-stage cells are drawn unfolded 
      - 0.11 (0.025 ns, 8, rise)
      - 0.22 (1.6 ns, 8, rise)
      - 0.53 (0.05 ns, 1, rise)
+
+The slews 0.2 and 0.8 ns joined the grid after this survey, so the same test ran the points of those two rows alone for every arc of the table at both corners (``pytest -m survey -n 2 -k survey tests/test_step_built.py`` in a scratch copy whose survey kept only those rows, on the extracted cells of commit bd57102, 22 minutes on two cores). Every point meets the goals. Six figures are worse there than on the other rows, and they replace the earlier worst points in the step test:
+
+.. list-table:: Worst figures on the rows 0.2 and 0.8 ns that exceed the other rows' worst, share of the goal
+   :header-rows: 1
+   :widths: 22 8 12 30 30
+
+   * - Arc
+     - Corner
+     - Figure
+     - Rows 0.2 and 0.8 ns
+     - Other rows
+   * - AOI221_X1 B
+     - tt
+     - transition
+     - 0.373 (0.8 ns, 4, rise)
+     - 0.317 (0.025 ns, 8, rise)
+   * - AOI221_X1 E
+     - tt
+     - transition
+     - 0.932 (0.2 ns, 4, rise)
+     - 0.681 (0.4 ns, 8, rise)
+   * - INV_X1 A
+     - tt
+     - transition
+     - 0.458 (0.8 ns, 8, rise)
+     - 0.437 (0.4 ns, 4, rise)
+   * - INV_X1 A
+     - ss
+     - energy
+     - 0.230 (0.8 ns, 8, fall)
+     - 0.214 (0.4 ns, 8, fall)
+   * - AOI221_NAND_X1 A
+     - tt
+     - transition
+     - 0.503 (0.8 ns, 4, rise)
+     - 0.499 (0.05 ns, 4, rise)
+   * - AOI221_NAND_X1 A
+     - ss
+     - transition
+     - 0.218 (0.8 ns, 8, rise)
+     - 0.199 (1.6 ns, 8, rise)
+
+The other rows' figures are those of the step test's run of its earlier points on the same cells. AOI221_X1's E transition at 0.2 ns and four loads, at 0.93 of its goal, is now the tightest point of the library.
 
 The worst points of AOI221_X1 and INV_X1 are run again in every CI run by test_worst_point_meets_the_accuracy_goal, with the two points at which an early end of AOI221_X1's falling output missed the energy goal most (table below), so that a falling output's full window stays under test. The test also holds the built Liberty's delay and transition to the characteriser's run at each point.
 

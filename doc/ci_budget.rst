@@ -3,6 +3,52 @@ CI budget
 
 CI runs ``.ci/run``, which checks that the machine's tools are present and calls ``make test`` with an empty HOME. The limit is 60 minutes on a two-core machine. Each step of the Makefile writes its wall time to build/times/STEP, and the figures below come from such runs. Each run was a clean clone started as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an eight-core machine held to two cores, where ``nproc`` reports 2 and every step's JOBS is 2.
 
+Run with the slew index by two
+------------------------------
+
+A clean clone of commit 5572585 was run beside the project's folder, so that sign-off found ../shared/lock. The commit characterises every cell on a 7 by 5 grid, with the slews 0.2 and 0.8 ns added (doc/characterisation.rst, section Interpolation between grid points), and adds the test of the shipped tables between slews to the tests of build/. The run ended with exit status 0 and SIGNOFF OPEN, with 12 groups passing, and routed, spec and goals open only on the rows of signoff/pending. Short test runs used other cores of the machine during its first 20 minutes.
+
+===========================  ===============================================  ==========
+Step                         Command (a Makefile target)                      5572585
+===========================  ===============================================  ==========
+environment                  ``make .venv/ready``                             24 s
+unit tests                   ``make unit`` (912 tests)                        140 s
+views                        ``make views``: GDS, CDL and LEF of 8 cells      52 s
+characterisation             ``make liberty``                                 2453 s
+block                        ``make block``: OpenROAD and the stream          13 s
+tests of build/              ``make extracted-tests`` (54 tests, 2 listed     129 s
+                             misses)
+tie distance                 ``make ties``                                    0 s
+datasheets                   ``make datasheets``: 8 pages and pictures        13 s
+mu                           ``make mu``                                      26 s
+study                        ``make study``: the derived point at both        20 s
+                             corners
+sign-off                     ``make signoff``                                 310 s
+sum of the steps                                                              3180 s
+whole run                    ``bash .ci/run``                                 3194 s
+===========================  ===============================================  ==========
+
+Characterisation grew from the 1566 s of the run of 31619e4 to 2453 s, by 57%, for 40% more transients. Side by side on cores 2 and 3 of the same machine, ``python -m hitox.char --corner tt --jobs 1`` took 128 s for AOI221_X1 and INV_X1 on the former five slews and 186 s on the seven, from the extracted cells of commit 5572585, so the grid accounts for a factor of 1.45 and the rest lies within this machine's spread between runs (1500 to 1621 s for the same work on the raised band). The other steps took what they took in the run of 31619e4. The run ended 6 minutes inside the 60-minute limit.
+
+The estimate for the whole library scales this run:
+
+============================================  ========  ======================================================
+Step                                          Estimate  From
+============================================  ========  ======================================================
+environment, views, unit tests                3.6 min   this run's 216 s
+characterisation of the eight cells so far    40.9 min  this run's 2453 s
+characterisation of TIEH and BUF_X2           3 min     BUF_X2 at a drive of 2, with smaller steps, on the
+                                                        7 by 5 grid
+study's derived point                         0.3 min   this run's 20 s
+block, tests of build/, ties, datasheets, mu  3.5 min   this run's 181 s, with more cells
+sign-off checks                               5.7 min   this run's 310 s and 30 s for the three new cells
+critical-charge benches                       7.5 min   the plan's 15 core-minutes on two cores
+leakage-per-vector bench                      0.5 min   32 DC operating points a variant and corner
+sum                                           65 min
+============================================  ========  ======================================================
+
+On this day's machine the estimate is above the 60-minute limit, so signoff/pending keeps the row plan:ci:budget with the new figure. Scaled to the speed of the run of 32b198f it is about 36 minutes. The next lever is still ngspice's ``reset`` before each edge, about 30% of characterisation (section Runs with the load-only step limit below), about 12 minutes on this day's machine, which would bring the estimate to about 53 minutes.
+
 Run on the raised band
 ----------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when a guarded-ring slice was run through the kit's DRC deck before AOI221_HARD_X1 was drawn, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.1 to R3.5 from a third review of the plan, row H1 from sign-off's drc of the drawn AOI221_HARD_X1, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, row N1 from the survey of AOI221_NAND_X1's arcs against such transients, and rows R5.1 and R5.3 from a fifth review of the built library and of the plan as changed by it.
+This table follows every fault that was found in the plan before or while it was built, with the test or run that now covers it. Rows 1 to 8 are the findings of the first review of the plan. Row R2.1 is a case from a second reading of the plan. Rows S1 and S2 were found when a guarded-ring slice was run through the kit's DRC deck before AOI221_HARD_X1 was drawn, row O1 by the ordering tool, and row C1 by the characteriser's test of an AOI221_X1 arc. Rows C2 and B1 came from the built project (an own deck on the extracted AOI221_X1 and the two-core CI run), rows R3.1 to R3.5 from a third review of the plan, row H1 from sign-off's drc of the drawn AOI221_HARD_X1, rows S4.1 and R4.2 from runs of a fourth review against transients at a 0.25 ps step, row N1 from the survey of AOI221_NAND_X1's arcs against such transients, rows R5.1 and R5.3 from a fifth review of the built library and of the plan as changed by it, and row L1 from a reading of the shipped Liberty between grid points.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ This table follows every fault that was found in the plan before or while it was
      - high
      - The upper edge is 7.56 − 1.80/2 = 6.66: p zone 3.32 um, guarded gain 1.20 um, pin tracks 6.30 and 6.72 above the gate contacts, and Metal1 over the fingers on 4.62 to 5.88.
      - tests/test_template.py (test_upper_edge_keeps_nw_b1_at_limit at 6.66, test_upper_edge_one_step_past_nw_b1_fails at 6.665, and test_first_fix_edge_fails_nw_b1 at 6.79), and sign-off's abutment check of every cell at 6.66. Scratch copies of the working tree with INV_X1, TAP and FILL1 drawn at 6.67 and at 6.79 failed sign-off's abutment check on NW.b1 at y = 7.56, and at 6.79 its drc also failed INV_X1 on M1.b, Cnt.h and M1.c at the gate contact and pin, as the review found.
+   * - L1
+     - Slews stepping by four (0.1, 0.4, 1.6 ns) left interpolated delays up to 7% below simulation near 0.8 ns.
+     - high
+     - Slews step by two, 0.025 to 1.6 ns.
+     - tests/test_between_slews_built.py and its survey.

@@ -34,7 +34,7 @@ The other cells of the plan (AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every v
 
 ## Characterisation
 
-`make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions, the step control and the results. `pytest -m survey tests/test_step_built.py`, after `make liberty`, compares every grid point of five arcs with transients at a 0.25 ps step (doc/characterisation.rst, section Step control and windows), and CI runs only the worst points.
+`make liberty` extracts every cell with `signoff extract` and runs hitox.char on the extracted netlists at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), which writes build/lib/hitox33_tt_3p30V_25C.lib and build/lib/hitox33_ss_3p00V_125C.lib and the Verilog view with specify delays. doc/characterisation.rst gives the conventions, the step control and the results. `pytest -m survey tests/test_step_built.py`, after `make liberty`, compares every grid point of five arcs with transients at a 0.25 ps step (doc/characterisation.rst, section Step control and windows), and CI runs only the worst points. `pytest -m survey tests/test_between_slews_built.py` reads every table of the shipped Liberty between grid points and compares it with the characteriser's runs there, and CI runs two arcs at the slew midpoints (doc/characterisation.rst, section Interpolation between grid points).
 
 ## Study
 
