@@ -28,7 +28,9 @@ sum of the steps                                                              31
 whole run                    ``bash .ci/run``                                 3194 s
 ===========================  ===============================================  ==========
 
-Characterisation grew from the 1566 s of the run of 31619e4 to 2453 s, by 57%, for 40% more transients. Side by side on cores 2 and 3 of the same machine, ``python -m hitox.char --corner tt --jobs 1`` took 128 s for AOI221_X1 and INV_X1 on the former five slews and 186 s on the seven, from the extracted cells of commit 5572585, so the grid accounts for a factor of 1.45 and the rest lies within this machine's spread between runs (1500 to 1621 s for the same work on the raised band). The other steps took what they took in the run of 31619e4. The run ended 6 minutes inside the 60-minute limit.
+A second clone, of commit ea817ee (manuals, pending rows and README since 5572585), ended the same way in 2865 s on a quiet machine, with 2157 s of characterisation, 111 s of unit tests (912), 135 s of tests of build/ and 321 s of sign-off.
+
+Characterisation grew from the 1566 s of the run of 31619e4 to 2453 s, by 57%, and to 2157 s, by 38%, in the second clone, for 40% more transients. Side by side on cores 2 and 3 of the same machine, ``python -m hitox.char --corner tt --jobs 1`` took 128 s for AOI221_X1 and INV_X1 on the former five slews and 186 s on the seven, from the extracted cells of commit 5572585, so the grid accounts for a factor of 1.45 and the rest lies within this machine's spread between runs (1500 to 1621 s for the same work on the raised band). The other steps took what they took in the run of 31619e4. The run ended 6 minutes inside the 60-minute limit.
 
 The estimate for the whole library scales this run:
 
