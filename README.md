@@ -13,8 +13,9 @@ hitox33 is a library of 3.3 V standard cells for IHP SG13G2, drawn in the thick-
 | AOI221_X1 | Y = !(A·B + C·D + E), single stage in the chapter's best order with one diffusion break (doc/cells.rst) | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
 | AOI221_SPLIT_X1 | Y = !(A·B + C·D + E), single stage with E split in two halves and moved to the middle of the pull-up chain, no diffusion break (doc/cells.rst) | drawn, CDL, LEF, Liberty at tt and ss, Verilog with specify, datasheet |
 | AOI221_NAND_X1 | Y = !(A·B + C·D + E), from NAND2(A, B), NAND2(C, D) and an inverter of E into a NAND3 and an output inverter, each pin at AOI221_X1's capacitance (doc/cells.rst) | drawn, CDL, LEF with Metal2 obstructions, Liberty at tt and ss, Verilog with specify, datasheet |
+| AOI221_HARD_X1 | Y = !(A·B + C·D + E), the circuit of AOI221_X1 with the nMOS devices inside a closed ptap ring and the pMOS devices inside a closed ntap ring, every gate a straight poly bar inside one ring (doc/cells.rst) | drawn, CDL, LEF with Metal2 obstructions, Liberty at tt and ss, Verilog with specify, datasheet |
 
-The other cells of the plan (AOI221_HARD_X1, BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
+The other cells of the plan (BUF_X2, TIEH and FILL4) and every view that is not built yet are listed in signoff/pending.
 
 ## Ordering tool
 
